@@ -1,42 +1,21 @@
 kea-hold step: hold settling 40 ns after the CLK rising edge, full-scale and small steps
 
-.param vcm={vdd/2} vdiff=0.6
+.param vdiff=0.6
 .param tlong=1u
-.include spice/kea_hold.spice
+.include benches/harness.sp
 
-* SUPPLY AND BIAS
-vdd vdd 0 {vdd}
-vss vss 0 0
-ibias vdd ibias 10u
-vcmsrc vcmsrc 0 {vcm}
-rcm vcmsrc vcm 100
-
-* INPUT THROUGH 50 OHM, CHANGING SIGN IN EVERY TRACK PHASE
+* INPUT CHANGING SIGN IN EVERY TRACK PHASE
 * Each hold follows one of the other sign, so a held value that leaks into the next hold shows up.
 vinp srcp 0 pulse({vcm-vdiff/2} {vcm+vdiff/2} 10n 1n 1n 99n 200n)
 vinn srcn 0 pulse({vcm+vdiff/2} {vcm-vdiff/2} 10n 1n 1n 99n 200n)
-rinp srcp inp 50
-rinn srcn inn 50
 
 * FOUR NORMAL CYCLES, THEN A LONG HOLD, READ AT 40 NS AND AT ITS END
 vclk clksrc 0 pwl(0 0 50n 0 50.2n {vdd} 100n {vdd} 100.2n 0 150n 0 150.2n {vdd} 200n {vdd} 200.2n 0
 + 250n 0 250.2n {vdd} 300n {vdd} 300.2n 0 350n 0 350.2n {vdd} 400n {vdd} 400.2n 0
 + 450n 0 450.2n {vdd} {450n+tlong} {vdd})
-rclk clksrc clk 50
 vtrk trksrc 0 0
-rtrk trksrc trk 50
 
 xdut vdd vss inp inn outp outn vcm ibias clk trk kea_hold
-
-* SAR DAC STAND-IN
-xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xloadn outn vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-
-* SETTLED START
-* The transient starts with the outputs at VCM and the CMFB node at VCMB, the state that the
-* common-mode loop holds, so that no record waits for the loop to start up.
-.param cmcstart=0.6
-.ic v(outp)={vcm} v(outn)={vcm} v(xdut.xopen.cmc)={cmcstart}
 
 .save v(vdd) v(outp) v(outn) v(clk) v(xdut.xopen.ph2) v(xdut.xopen.vcmb)
 .tran 0.05n {450n+tlong}

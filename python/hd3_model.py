@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 SCALARS = ("w_um", "l_um", "vds", "points")
-OPTIONAL = ("r0_ohm",)
+OPTIONAL = ("r0_ohm", "vq")
 LINE = re.compile(r"^\s*(vs|vth)_(\d+)\s*=\s*(\S+)\s*$")
 SCALAR_LINE = re.compile(r"^\s*(" + "|".join(SCALARS + OPTIONAL) + r")\s*=\s*(\S+)\s*$")
 CLAIMED = re.compile(r"^\s*(vs|vth|" + "|".join(SCALARS + OPTIONAL) + r")(_\w*)?\s*=")
@@ -112,24 +112,28 @@ def main(argv=None):
     parser.add_argument("--cl", type=float, default=1e-12, help="sampling capacitor, F")
     parser.add_argument("--fin", type=float, default=4.921875e6, help="input frequency, Hz")
     parser.add_argument("--amp", type=float, default=0.3, help="peak amplitude per side, V")
-    parser.add_argument("--vq", type=float, default=0.9, help="quiescent input voltage, V")
+    parser.add_argument("--vq", type=float, help="quiescent input voltage, V (default: vq of the log)")
     parser.add_argument("--span", type=float, default=0.35, help="fit half-width about VQ, V")
     args = parser.parse_args(argv)
 
     try:
         with open(args.log) as handle:
             sweep = parse_sweep(handle.read())
-        _, v1, v2 = fit_vth(sweep["vs"], sweep["vth"], args.vq, args.span)
+        vq = args.vq if args.vq is not None else sweep.get("vq")
+        if vq is None:
+            raise ValueError("no --vq given and no vq line in the log")
+        _, v1, v2 = fit_vth(sweep["vs"], sweep["vth"], vq, args.span)
         r0 = args.r0 if args.r0 is not None else sweep.get("r0_ohm")
         if r0 is None:
             raise ValueError("no --r0 given and no r0_ohm line in the log")
-        common = (r0, args.cl, args.fin, args.amp, args.vq, args.cgg, args.cboost)
+        common = (r0, args.cl, args.fin, args.amp, vq, args.cgg, args.cboost)
         grounded = hd3_ratio(*common, v1, v2)
         follow = hd3_ratio(*common, 0.0, 0.0)
     except (OSError, ValueError) as error:
         print(f"hd3_model: {error}", file=sys.stderr)
         return 1
 
+    print(f"vq_v = {vq:.4g}")
     print(f"r0_ohm = {r0:.4g}")
     print(f"v1 = {v1:.6g}")
     print(f"v2 = {v2:.6g}")

@@ -6,7 +6,7 @@ import numpy as np
 
 import coherent_fft as fft
 
-TONES_MHZ = (2, 5, 10, 20, 30, 50, 70, 100, 150, 200, 300, 500)
+TONES_MHZ = (2, 4, 10, 20, 30, 50, 70, 100, 150, 200, 300, 500)
 COLUMNS = ("va_p", "va_n", "vb_p", "vb_n", "iab_p", "iab_n", "ibnet_p", "ibnet_n",
            "top_p", "top_n", "bot_p", "bot_n")
 
@@ -84,9 +84,9 @@ def loop_figures(voltage_run, current_run, tones, mode, cs):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="hold-loop gain from two injection runs")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--start", type=float, default=1e-6)
-    parser.add_argument("--span", type=float, default=1e-6)
-    parser.add_argument("--points", type=int, default=8192)
+    parser.add_argument("--start", type=float, default=0.75e-6)
+    parser.add_argument("--span", type=float, default=0.5e-6)
+    parser.add_argument("--points", type=int, default=4096)
     parser.add_argument("--cs", type=float, default=1.0e-12, help="sampling capacitor, F")
     args = parser.parse_args(argv)
 

@@ -26,30 +26,32 @@ xota VDD VSS botn botp AMPP AMPN cmc pbias pcas nbias ncas ph1 ota
 xcmfb VDD VSS OUTP OUTN VCM vcmb cmc ph1 ph1b ph2 ph2b cmfb
 
 * ESTIMATED WIRE LOADS
-* Plate nets carry the MIM bottom-plate parasitic as well as the route.
-cwtopp topp VSS 25f
-cwtopn topn VSS 25f
-cwbotp botp VSS 8f
-cwbotn botn VSS 8f
+* The drawn core carries its own plates and wiring. What is left is the route between blocks: the
+* top plates to the flip switches, the bottom plates to the amplifier inputs, and the clocks and
+* VBP from their sources to the core's pins.
+cwtopp topp VSS 5f
+cwtopn topn VSS 5f
+cwbotp botp VSS 3f
+cwbotn botn VSS 3f
 cwoutp OUTP VSS 20f
 cwoutn OUTN VSS 20f
-cwph1 ph1 VSS 15f
-cwph1b ph1b VSS 15f
-cwph1e ph1e VSS 10f
-cwph1eb ph1eb VSS 10f
+cwph1 ph1 VSS 10f
+cwph1b ph1b VSS 10f
+cwph1e ph1e VSS 5f
+cwph1eb ph1eb VSS 5f
 cwph2 ph2 VSS 15f
 cwph2b ph2b VSS 15f
-cwphpw phpw VSS 10f
-cwvbp vbp VSS 10f
+cwphpw phpw VSS 5f
+cwvbp vbp VSS 5f
 cwcmc cmc VSS 5f
 
 * CORE P-WELL DIODES TO THE DEEP N-WELL
 * Magic extracts no pw2dn device, so the diodes of the drawn core sit here. Areas (um2) and
-* perimeters (um) are estimates until the core is drawn.
-xdpwp pwp VDD pw2dn area=120 perim=44
-xdpwn pwn VDD pw2dn area=120 perim=44
-xdpwbp pwbp VDD pw2dn area=64 perim=32
-xdpwbn pwbn VDD pw2dn area=64 perim=32
-xdpwdp pwdp VDD pw2dn area=36 perim=24
-xdpwdn pwdn VDD pw2dn area=36 perim=24
+* perimeters (um) are those of the drawn p-wells, as the layout script prints them.
+xdpwp pwp VDD pw2dn area=44.30 perim=26.96
+xdpwn pwn VDD pw2dn area=44.30 perim=26.96
+xdpwbp pwbp VDD pw2dn area=77.38 perim=35.44
+xdpwbn pwbn VDD pw2dn area=77.38 perim=35.44
+xdpwdp pwdp VDD pw2dn area=21.68 perim=21.16
+xdpwdn pwdn VDD pw2dn area=21.68 perim=21.16
 .ends kea_hold_open

@@ -14,12 +14,12 @@ C {iopin.sym} -400 -320 0 0 {name=p7 lab=PWD}
 C {ipin.sym} -400 -280 0 0 {name=p8 lab=PH1}
 C {ipin.sym} -400 -240 0 0 {name=p9 lab=PH1B}
 C {ipin.sym} -400 -200 0 0 {name=p10 lab=PHPW}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=20 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VIN}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=G}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VOUT}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=PW}
-T {R0 70 ohm at ss_hot} 60 -10 0 0 0.2 0.2 {}
+T {R0 125 ohm at ss_hot; W=10, not 20, halves the turn-off charge on the floating plates} 60 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=M2 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=l5 lab=VIN}
 C {lab_pin.sym} -20 160 0 0 {name=l6 lab=G}
@@ -32,10 +32,10 @@ C {lab_pin.sym} -20 320 0 0 {name=l10 lab=PHPW}
 C {lab_pin.sym} 20 350 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 20 320 0 1 {name=l12 lab=VSS}
 T {PW to ground in hold} 60 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C1 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 1 {name=l13 lab=CT}
 C {lab_pin.sym} 600 30 0 1 {name=l14 lab=PWB}
-T {Cboost 0.81 pF, k = 0.087 with Cgg 77 fF} 660 -10 0 0 0.2 0.2 {}
+T {Cboost 1.57 pF, k = 0.083 with 143 fF on the drawn gate; CT stays within 0.27 V of VDD at hold} 660 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 160 0 0 {name=M4 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 190 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 580 160 0 0 {name=l16 lab=G}

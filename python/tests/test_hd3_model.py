@@ -171,7 +171,8 @@ def test_command_line_takes_r0_from_the_log(tmp_path, capsys):
     vs, vth = known_curve()
     log = tmp_path / "vth.log"
     log.write_text(sweep_log(vs, vth, {"r0_ohm": 50}))
-    code = hd3_model.main([str(log), "--cgg", "100e-15", "--cboost", "900e-15", "--fin", "5e6"])
+    code = hd3_model.main([str(log), "--cgg", "100e-15", "--cboost", "900e-15", "--fin", "5e6",
+                           "--vq", "0.9"])
     assert code == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["r0_ohm"]) == 50
@@ -183,4 +184,26 @@ def test_command_line_fails_without_any_r0(tmp_path):
     vs, vth = known_curve()
     log = tmp_path / "vth.log"
     log.write_text(sweep_log(vs, vth))
+    assert hd3_model.main([str(log), "--cgg", "1e-13", "--cboost", "9e-13", "--vq", "0.9"]) != 0
+
+
+def test_command_line_takes_vq_from_the_log(tmp_path, capsys):
+    # the curve is centred on 0.81 V, a 1.62 V corner; fitted about 0.9 V its V1 and V2 would differ
+    vs, vth = known_curve(vq=0.81)
+    log = tmp_path / "vth.log"
+    log.write_text(sweep_log(vs, vth, {"r0_ohm": 100, "vq": 0.81}))
+    code = hd3_model.main([str(log), "--cgg", "100e-15", "--cboost", "900e-15", "--fin", "5e6"])
+    assert code == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["vq_v"]) == pytest.approx(0.81)
+    assert float(figures["v1"]) == pytest.approx(0.12, rel=1e-3)
+    assert float(figures["v2"]) == pytest.approx(-0.04, rel=1e-2)
+    assert float(figures["hd3_follow_dbc"]) == pytest.approx(
+        20 * math.log10(7.0686e-5 * 0.02 / 0.81**2), abs=0.02)
+
+
+def test_command_line_fails_without_any_vq(tmp_path):
+    vs, vth = known_curve()
+    log = tmp_path / "vth.log"
+    log.write_text(sweep_log(vs, vth, {"r0_ohm": 100}))
     assert hd3_model.main([str(log), "--cgg", "1e-13", "--cboost", "9e-13"]) != 0

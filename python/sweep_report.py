@@ -1,0 +1,251 @@
+import argparse
+import csv
+import math
+import os
+import re
+import sys
+import tomllib
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+SAMPLE_FOLDER = re.compile(r"^(\w+?)_sample_(\d+)$")
+
+
+class ReportError(Exception):
+    pass
+
+
+def load_rows(path):
+    """The [[spec]] rows of a configuration and of every file it includes, in order."""
+    rows = []
+    seen = set()
+
+    def visit(name):
+        if name in seen:
+            return
+        seen.add(name)
+        try:
+            with open(name, "rb") as handle:
+                table = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise ReportError(f"cannot read {name}: {error}") from None
+        includes = table.get("include", [])
+        for included in [includes] if isinstance(includes, str) else includes:
+            visit(included)
+        rows.extend(table.get("spec", []))
+
+    visit(path)
+    if not rows:
+        raise ReportError(f"{path} holds no [[spec]] rows")
+    return rows
+
+
+def margin(row, value):
+    """Distance to the nearer bound, negative when the value misses the row."""
+    distances = []
+    if "min" in row:
+        distances.append(value - row["min"])
+    if "max" in row:
+        distances.append(row["max"] - value)
+    if not distances:
+        raise ReportError(f"row {row['name']} has no bound")
+    return min(distances)
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{unit}"
+    if "min" in row:
+        return f"at least {row['min']:g}{unit}"
+    return f"at most {row['max']:g}{unit}"
+
+
+def parse_number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ReportError(f"unreadable value {text!r} in {where}") from None
+    if not math.isfinite(value):
+        raise ReportError(f"value {text!r} is not finite in {where}")
+    return value
+
+
+def read_values(path):
+    """values.csv of a signoff run as {(row, corner): value}, and the netlists it names.
+
+    A corner's own settings (" vdd=1.98", ", sigma of 30 samples") are dropped from its name.
+    """
+    try:
+        with open(path, newline="") as handle:
+            records = list(csv.DictReader(handle))
+    except OSError as error:
+        raise ReportError(f"cannot read {path}: {error}") from None
+    if not records or not {"row", "where", "value"} <= set(records[0]):
+        raise ReportError(f"{path} has no row, where and value columns")
+    values = {}
+    netlists = set()
+    for record in records:
+        netlists.add(record.get("netlist") or "unnamed")
+        corner = re.split(r"[ ,]", record["where"].strip(), maxsplit=1)[0]
+        key = (record["row"], corner)
+        if key in values:
+            raise ReportError(f"{path}: {record['row']} appears twice at {corner}")
+        values[key] = parse_number(record["value"], path)
+    return values, netlists
+
+
+def cell(row, value, worst):
+    if value is None:
+        return "no value"
+    text = f"{value:.4g}"
+    if margin(row, value) < 0:
+        text += " (missed)"
+    if worst:
+        text = f"**{text}**"
+    return text
+
+
+def list_table(header, lines):
+    out = [".. list-table::", "   :header-rows: 1", ""]
+    for line in [header] + lines:
+        out.append(f"   * - {line[0]}")
+        out.extend(f"     - {item}" for item in line[1:])
+    return out
+
+
+def corners_report(rows, values, corners, heading):
+    """Each row against each corner, with its worst corner marked and every miss named."""
+    rows = [row for row in rows if not row.get("samples")]
+    summary = []
+    worst_of = {}
+    for row in rows:
+        found = [(margin(row, values[(row["name"], corner)]), corner)
+                 for corner in corners if (row["name"], corner) in values]
+        absent = [corner for corner in corners if (row["name"], corner) not in values]
+        missed = [corner for corner in corners
+                  if (row["name"], corner) in values and margin(row, values[(row["name"], corner)]) < 0]
+        if found:
+            worst_margin, worst_corner = min(found)
+            worst_of[row["name"]] = worst_corner
+            worst_text = f"{values[(row['name'], worst_corner)]:.4g} ({worst_corner})"
+        else:
+            worst_text = "no value"
+        status = "stretch, gates nothing" if row.get("stretch") else (
+            "missed at " + ", ".join(missed + absent) if missed or absent else "met")
+        summary.append([row["name"], limit_text(row), worst_text, status])
+    lines = [heading, "=" * len(heading), ""]
+    lines += list_table(["Row", "Limit", "Worst (corner)", "Status"], summary)
+    lines += ["", "Every figure at every corner, the worst of each row in bold:", ""]
+    grid = []
+    for corner in corners:
+        grid.append([corner] + [cell(row, values.get((row["name"], corner)),
+                                     worst_of.get(row["name"]) == corner) for row in rows])
+    lines += list_table(["Corner"] + [row["name"] for row in rows], grid)
+    return lines
+
+
+def read_figures(folder):
+    """The `name = value` lines of a run's logs."""
+    figures = {}
+    logs = [name for name in ("run.log", "post.log") if os.path.exists(os.path.join(folder, name))]
+    if "run.log" not in logs:
+        raise ReportError(f"{folder} has no run.log")
+    for name in logs:
+        with open(os.path.join(folder, name)) as handle:
+            for line in handle:
+                match = FIGURE_LINE.match(line)
+                if match:
+                    figures[match.group(1)] = match.group(2)
+    return figures
+
+
+def mismatch_report(rows, out, heading):
+    """Each sample's figures for every row that has samples, with mean, sigma and worst."""
+    lines = [heading, "=" * len(heading), ""]
+    benches = {}
+    for row in rows:
+        if row.get("samples"):
+            bench, figure = row["figure"].split(".", 1)
+            benches.setdefault(bench, []).append((row, figure))
+    if not benches:
+        raise ReportError("no row has samples")
+    for bench, entries in benches.items():
+        folder = os.path.join(out, "spec", bench)
+        samples = []
+        for name in sorted(os.listdir(folder)) if os.path.isdir(folder) else []:
+            match = SAMPLE_FOLDER.match(name)
+            if match:
+                samples.append((int(match.group(2)), os.path.join(folder, name)))
+        wanted = max(row["samples"] for row, _ in entries)
+        if len(samples) < wanted:
+            raise ReportError(f"{folder}: {len(samples)} samples, the rows ask for {wanted}")
+        samples.sort()
+        figures = sorted({figure for _, figure in entries})
+        table = []
+        columns = {figure: [] for figure in figures}
+        for seed, path in samples:
+            found = read_figures(path)
+            line = [str(seed)]
+            for figure in figures:
+                if figure not in found:
+                    raise ReportError(f"{path} prints no {figure}")
+                value = parse_number(found[figure], path)
+                columns[figure].append(value)
+                line.append(f"{value:.4g}")
+            table.append(line)
+        bound = {figure: row for row, figure in entries}
+        mean = ["Mean"]
+        sigma = ["Sigma"]
+        worst = ["Worst"]
+        for figure in figures:
+            data = columns[figure]
+            average = sum(data) / len(data)
+            spread = math.sqrt(sum((value - average) ** 2 for value in data) / (len(data) - 1))
+            row = bound[figure]
+            if row.get("statistic") == "sigma":
+                worst_value = max(data, key=lambda value: abs(value - average))
+            else:
+                worst_value = min(data, key=lambda value: margin(row, value))
+            mean.append(f"{average:.4g}")
+            sigma.append(f"{spread:.4g}")
+            worst.append(f"{worst_value:.4g}")
+        lines += [f"``{bench}``, {len(samples)} samples (seed = sample number)", ""]
+        lines += list_table(["Seed"] + figures, table + [mean, sigma, worst])
+        lines.append("")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="reStructuredText report of a signoff sweep")
+    parser.add_argument("kind", choices=("corners", "mismatch"))
+    parser.add_argument("--out", required=True, help="the sweep's signoff output folder")
+    parser.add_argument("--config", required=True)
+    parser.add_argument("--corners", help="corner names, with commas between them")
+    parser.add_argument("--command", required=True, help="the command that made the sweep")
+    parser.add_argument("--commit", required=True)
+    parser.add_argument("--seconds", type=float, required=True, help="wall time of the sweep")
+    args = parser.parse_args(argv)
+
+    try:
+        rows = load_rows(args.config)
+        values, netlists = read_values(os.path.join(args.out, "spec", "values.csv"))
+        if args.kind == "corners":
+            if not args.corners:
+                raise ReportError("--corners is needed for a corner report")
+            body = corners_report(rows, values, args.corners.split(","), "Corner sweep")
+        else:
+            body = mismatch_report(rows, args.out, "Mismatch sweep")
+    except (ReportError, OSError, KeyError, ValueError) as error:
+        print(f"sweep report failed: {error}", file=sys.stderr)
+        return 1
+
+    minutes = args.seconds / 60
+    intro = [f"Made by ``{args.command}`` on commit {args.commit}, in {minutes:.0f} minutes of wall "
+             f"time, with ``python/sweep_report.py`` from the signoff output in ``{args.out}``. "
+             f"The netlists, as signoff names them: {', '.join(sorted(netlists))}.", ""]
+    print("\n".join(body[:3] + intro + body[3:]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
