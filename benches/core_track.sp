@@ -40,13 +40,7 @@ xflipp topp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xflipn topn vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * P-WELL DIODES
-* Area (um2) and perimeter (um) of each drawn p-well, as in kea_hold.
-xdpwp pwp vdd pw2dn area=51.79 perim=28.88
-xdpwn pwn vdd pw2dn area=51.79 perim=28.88
-xdpwbp pwbp vdd pw2dn area=77.38 perim=35.44
-xdpwbn pwbn vdd pw2dn area=77.38 perim=35.44
-xdpwdp pwdp vdd pw2dn area=21.68 perim=21.16
-xdpwdn pwdn vdd pw2dn area=21.68 perim=21.16
+xwells pwp pwn pwbp pwbn pwdp pwdn vdd bootsw_wells
 
 .save v(inp) v(topp) v(botp) v(topn) v(botn) v(xdut.xswp.g)
 .tran 0.02n {tstop} {tstart}

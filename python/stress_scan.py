@@ -12,7 +12,8 @@ DEVICE_TERMINALS = {
     "diode": ("a", "c"),
 }
 LOW_VOLTAGE_FET = re.compile(r"sky130_fd_pr__([np])fet_01v8(_lvt|_hvt)?$")
-WELL_DIODE = re.compile(r"sky130_fd_pr__model__parasitic__diode_\w+$")
+# the kit's well diodes, and pw2dn, the project's own copy of the p-well to deep n-well card
+WELL_DIODE = re.compile(r"(sky130_fd_pr__model__parasitic__diode_\w+|pw2dn)$")
 PASSIVE = re.compile(r"sky130_fd_pr__(cap_mim_m3_[12]|res_\w+|cap_var_\w+)$")
 GROUND = {"0", "gnd"}
 
@@ -136,7 +137,7 @@ def flatten(text):
             path = prefix + name
             resolved = [mapping.get(node, node if not prefix or node in GROUND else prefix + node)
                         for node in nodes]
-            if model in subcircuits:
+            if model in subcircuits and not WELL_DIODE.match(model):
                 ports, body = subcircuits[model]
                 if len(ports) != len(resolved):
                     raise ScanError(f"{path}: {len(resolved)} nodes for {len(ports)} ports of {model}")

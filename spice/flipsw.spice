@@ -11,11 +11,6 @@ xfln VDD VSS OUTN TOPN pwn pwbn pwdn PH2 PH2B PH1 bootsw
 xshort VDD VSS OUTP OUTN PH1 PH1B shortsw
 
 * WELL DIODES TO THE DEEP N-WELL
-* Area (um2) and perimeter (um) of each well as the drawn input switch has them, the same cell.
-xdwp pwp VDD pw2dn area=44.30 perim=26.96
-xdwn pwn VDD pw2dn area=44.30 perim=26.96
-xdwbp pwbp VDD pw2dn area=77.38 perim=35.44
-xdwbn pwbn VDD pw2dn area=77.38 perim=35.44
-xdwdp pwdp VDD pw2dn area=21.68 perim=21.16
-xdwdn pwdn VDD pw2dn area=21.68 perim=21.16
+* The flip switches are the drawn input switch's cell, so their wells are sized as its own.
+xwells pwp pwn pwbp pwbn pwdp pwdn VDD bootsw_wells
 .ends flipsw

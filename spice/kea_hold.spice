@@ -22,7 +22,7 @@ xcore VDD VSS INP INN topp topn botp botn vbp pwp pwn pwbp pwbn pwdp pwdn
 * HOLD AMPLIFIER
 * BOTP drives the inverting input for OUTP, so the hold loop is negative.
 xflip VDD VSS topp topn OUTP OUTN ph1 ph1b ph2 ph2b flipsw
-xota VDD VSS botn botp AMPP AMPN cmc pbias pcas nbias ncas ph1 ota
+xota VDD VSS botn botp AMPP AMPN cmc pbias pcas nbias ncas ph1 xa xb xa xb ota
 xcmfb VDD VSS OUTP OUTN VCM vcmb cmc ph1 ph1b ph2 ph2b cmfb
 
 * ESTIMATED WIRE LOADS
@@ -46,12 +46,6 @@ cwvbp vbp VSS 5f
 cwcmc cmc VSS 5f
 
 * CORE P-WELL DIODES TO THE DEEP N-WELL
-* Magic extracts no pw2dn device, so the diodes of the drawn core sit here. Areas (um2) and
-* perimeters (um) are those of the drawn p-wells, as the layout script prints them.
-xdpwp pwp VDD pw2dn area=44.30 perim=26.96
-xdpwn pwn VDD pw2dn area=44.30 perim=26.96
-xdpwbp pwbp VDD pw2dn area=77.38 perim=35.44
-xdpwbn pwbn VDD pw2dn area=77.38 perim=35.44
-xdpwdp pwdp VDD pw2dn area=21.68 perim=21.16
-xdpwdn pwdn VDD pw2dn area=21.68 perim=21.16
+* Magic extracts no pw2dn device, so the diodes of the drawn core sit here.
+xwells pwp pwn pwbp pwbn pwdp pwdn VDD bootsw_wells
 .ends kea_hold_open

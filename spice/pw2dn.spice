@@ -14,3 +14,14 @@ dj a c junction area={area} pj={perim}
 + ik={2.08e-009/1e-12} bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106
 + eg=1.17 xti=3.0 tref=30 gap1=0.000473 gap2=1110
 .ends pw2dn
+
+* Well diodes of a pair of bootstrapped switches, sized from the drawn core's p-wells: area (um2) and
+* perimeter (um) of PW, PWB and PWD of each half, as the layout script prints them.
+.subckt bootsw_wells PWP PWN PWBP PWBN PWDP PWDN DNW
+xdpwp PWP DNW pw2dn area=44.30 perim=26.96
+xdpwn PWN DNW pw2dn area=44.30 perim=26.96
+xdpwbp PWBP DNW pw2dn area=77.38 perim=35.44
+xdpwbn PWBN DNW pw2dn area=77.38 perim=35.44
+xdpwdp PWDP DNW pw2dn area=21.68 perim=21.16
+xdpwdn PWDN DNW pw2dn area=21.68 perim=21.16
+.ends bootsw_wells

@@ -16,6 +16,10 @@ C {ipin.sym} -400 -40 0 0 {name=p9 lab=PCAS}
 C {ipin.sym} -400 0 0 0 {name=p10 lab=NBIAS}
 C {ipin.sym} -400 40 0 0 {name=p11 lab=NCAS}
 C {ipin.sym} -400 80 0 0 {name=p12 lab=PH1}
+C {opin.sym} -400 120 0 0 {name=p13 lab=XA}
+C {opin.sym} -400 160 0 0 {name=p14 lab=XB}
+C {ipin.sym} -400 200 0 0 {name=p15 lab=SENSEA}
+C {ipin.sym} -400 240 0 0 {name=p16 lab=SENSEB}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M0 L=1 W=300 nf=48 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=PBIAS}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=VDD}
@@ -45,23 +49,23 @@ C {lab_pin.sym} 1300 -30 0 1 {name=l18 lab=FB}
 C {lab_pin.sym} 1300 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1300 0 0 1 {name=l20 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M5 L=2 W=24 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1580 0 0 0 {name=l21 lab=XA}
+C {lab_pin.sym} 1580 0 0 0 {name=l21 lab=SENSEA}
 C {lab_pin.sym} 1620 -30 0 1 {name=l22 lab=FA}
 C {lab_pin.sym} 1620 30 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 1620 0 0 1 {name=l24 lab=VSS}
-T {first-stage CM sense, cross-coupled so only CM reaches the folds} 1640 40 0 0 0.2 0.2 {}
+T {first-stage CM sense, cross-coupled so only CM reaches the folds; gates are ports so the loop can be broken} 1640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M6 L=2 W=24 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 200 0 0 {name=l25 lab=XB}
+C {lab_pin.sym} -20 200 0 0 {name=l25 lab=SENSEB}
 C {lab_pin.sym} 20 170 0 1 {name=l26 lab=FA}
 C {lab_pin.sym} 20 230 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l28 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 320 200 0 0 {name=M7 L=2 W=24 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 300 200 0 0 {name=l29 lab=XA}
+C {lab_pin.sym} 300 200 0 0 {name=l29 lab=SENSEA}
 C {lab_pin.sym} 340 170 0 1 {name=l30 lab=FB}
 C {lab_pin.sym} 340 230 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 340 200 0 1 {name=l32 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 640 200 0 0 {name=M8 L=2 W=24 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 200 0 0 {name=l33 lab=XB}
+C {lab_pin.sym} 620 200 0 0 {name=l33 lab=SENSEB}
 C {lab_pin.sym} 660 170 0 1 {name=l34 lab=FB}
 C {lab_pin.sym} 660 230 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 660 200 0 1 {name=l36 lab=VSS}
@@ -118,27 +122,27 @@ C {lab_pin.sym} -20 600 0 0 {name=l73 lab=CMC}
 C {lab_pin.sym} 20 570 0 1 {name=l74 lab=VDD}
 C {lab_pin.sym} 20 630 0 1 {name=l75 lab=OUTN}
 C {lab_pin.sym} 20 600 0 1 {name=l76 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 600 0 0 {name=C1 W=41.83 L=41.83 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 600 0 0 {name=C1 W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 320 570 0 1 {name=l77 lab=ZA}
 C {lab_pin.sym} 320 630 0 1 {name=l78 lab=OUTP}
-T {Miller cap, f_u near 60 MHz at ss_hot} 360 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 600 0 0 {name=C2 W=41.83 L=41.83 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {Miller cap, 5 pF: first-stage noise band; 6 pF slews past 0.05 % at ss_hot} 360 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 600 0 0 {name=C2 W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 640 570 0 1 {name=l79 lab=ZB}
 C {lab_pin.sym} 640 630 0 1 {name=l80 lab=OUTN}
-C {sky130_fd_pr/res_high_po.sym} 960 600 0 0 {name=R1 W=2 L=3.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 960 600 0 0 {name=R1 W=2 L=2.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 960 570 0 1 {name=l81 lab=ZA}
 C {lab_pin.sym} 960 630 0 1 {name=l82 lab=XA}
 C {lab_pin.sym} 940 600 0 0 {name=l83 lab=VSS}
-T {nulling resistor, zero near the second pole} 1000 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1280 600 0 0 {name=R2 W=2 L=3.2 model=res_high_po spiceprefix=X mult=1}
+T {nulling resistor, short for less series noise, zero above the second pole} 1000 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1280 600 0 0 {name=R2 W=2 L=2.4 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1280 570 0 1 {name=l84 lab=ZB}
 C {lab_pin.sym} 1280 630 0 1 {name=l85 lab=XB}
 C {lab_pin.sym} 1260 600 0 0 {name=l86 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 600 0 0 {name=C3 W=31.62 L=31.62 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 600 0 0 {name=C3 W=44.72 L=44.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1600 570 0 1 {name=l87 lab=OUTP}
 C {lab_pin.sym} 1600 630 0 1 {name=l88 lab=VSS}
-T {output cap, limits the output-stage noise band} 1640 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=C4 W=31.62 L=31.62 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {output cap, 4 pF: output-stage noise band; 5 pF slews past 0.02 % at ss_hot} 1640 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=C4 W=44.72 L=44.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 1 {name=l89 lab=OUTN}
 C {lab_pin.sym} 0 830 0 1 {name=l90 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2280 640 0 0 {name=M19 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}

@@ -59,6 +59,22 @@ def test_flatten_resolves_hierarchy():
     assert devices["xdiode"] == ("diode", {"a": "well", "c": "vdd"})
 
 
+def test_flatten_takes_the_local_well_diode_as_a_device():
+    text = NETLIST + """
+.subckt pw2dn a c area=1 perim=1
+dj a c junction area={area} pj={perim}
+.ends pw2dn
+.subckt wells w1 w2 dnw
+xd1 w1 dnw pw2dn area=44 perim=27
+xd2 w2 dnw pw2dn area=77 perim=35
+.ends
+xwells pa pb vdd wells
+"""
+    devices = {path: (kind, terminals) for path, kind, _, terminals in scan.flatten(text)}
+    assert devices["xwells.xd1"] == ("diode", {"a": "pa", "c": "vdd"})
+    assert devices["xwells.xd2"] == ("diode", {"a": "pb", "c": "vdd"})
+
+
 def test_flatten_refuses_unknown_model():
     with pytest.raises(scan.ScanError):
         scan.flatten("x1 a b c d nfet_unknown W=1\n")
