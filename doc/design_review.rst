@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reading and hand calculation, against the
-specification alone. A second reading of the plan added three cases (C1 to C3). Each finding below
-changed the design. None eases a limit. The last column names the bench and the figure that show
-the fix holding, with the corners at which the sign-off runs it.
+specification alone. A second reading of the plan added three cases (C1 to C3), and a review of the
+first whole circuit, from its netlists, a rerun of ``tran`` with the plate and phase nodes saved and
+a whole CI run, added R1 to R7. Each finding below changed the design or its benches. None eases a
+limit. The last column names the bench and the figure that show the fix holding, with the corners
+at which the sign-off runs it.
 
 .. list-table::
    :header-rows: 1
@@ -106,3 +108,57 @@ the fix holding, with the corners at which the sign-off runs it.
      - Every separate p-well of the core and of the flip switches is a port with its own diode,
        sized from its area and perimeter, one level above the drawn cell.
      - ``loop`` and ``step`` see the well capacitance; ``stress``: ``forward_mv``.
+   * - R1
+     - The output noise was 236.6 uV at ff_hot and 197.2 uV at ss_hot against 200 uV. The hold
+       amplifier's term (138 to 201 uV) was far over its budget of 110 uV.
+     - High
+     - @@R1_FIX@@
+     - ``noise``: ``vn_hold_uv`` and ``vn_uv`` at every corner; the noise budget note; ``step``:
+       ``settle_error_pct``; ``loop``: ``pm_deg``.
+   * - R2
+     - The track term read 101 uV at tt against kT/(beta Cs) of 112 uV for the bench's own beta.
+     - Medium
+     - The bench now integrates the islands' charge, (Cs + Cp) V_BOT - Cs V_TOP over Cs, with Cp from
+       the beta it measures, and prints the closed form beside it with Cs and the temperature of the
+       corner. The charge reads 100 uV at tt on the drawn core, still 9 % under the closed form,
+       because the kit's nfet gives 12 % less than kT/C in triode (56.8 against 64.4 uV for a 10 um
+       switch on 1 pF, one ngspice run at tt). The row takes the larger of the two.
+     - ``noise``: ``vn_charge_uv``, ``vn_ktc_uv``, ``vn_track_uv`` and ``cs_pf`` at every corner.
+   * - R3
+     - In the gap between PH1 falling and PH2 rising, both floating top plates and their islands fell
+       about 0.4 V together, forward-biasing the bottom-plate nfets' drains by 300.5 mV at ff_cold.
+     - Medium
+     - The turn-off charge of the sampling nfet lands on a floating pair whose common-mode
+       capacitance is small. The sampling nfet went from 20 to 10 um. With the core drawn, the boost
+       capacitor's recharge pfet set the row instead, and the boost capacitor went from 0.81 to
+       1.57 pF. See the failure note on the plate dip.
+     - ``stress``: ``forward_mv`` (the project's row ``junction_forward``, at most 300 mV) at every
+       corner at 1.98 V.
+   * - R4
+     - The first-stage common-mode loop (M5 to M8 sensing XA and XB into the folding nodes) was shown
+       stable by no bench.
+     - Medium
+     - The sense gates are ports of ``ota``, joined to XA and XB in ``kea_hold``, and a block bench
+       breaks the loop there with Middlebrook's injection on the real operating point.
+     - ``ota_cm``: ``fold_cm_pm_deg`` (the project's row ``fold_cm_stability``, at least 45 degrees)
+       at every corner.
+   * - R5
+     - The HD3 model fitted the Vth curve about 0.9 V at every corner, where the 1.62 V corners sit
+       at 0.81 V.
+     - Low
+     - The Vth bench prints vdd/2 of its corner as ``vq``, and the model fits about it.
+     - ``vth``: ``vq_v`` and ``hd3_follow_dbc`` (``switch_hd3_model``) at every corner.
+   * - R6
+     - The SFDR that CI reported was the solver's error, not the circuit's: 89.6 dB at reltol 1e-3
+       and 125.1 dB at 1e-6 at tt.
+     - High
+     - @@R6_FIX@@
+     - The convergence table in the note on transient convergence.
+   * - R7
+     - Every deck repeated the supply, bias, VCM, source impedances, loads and settled start, and two
+       decks repeated the same keepers.
+     - Low
+     - One included harness holds the shared netlist part, and one keeper file serves ``noise`` and
+       ``amp``. The keepers of nodes inside the drawn core follow the extracted names, and both benches
+       stop if a kept gate does not read boosted.
+     - Every bench of ``signoff/kea_hold.toml``.

@@ -14,9 +14,11 @@ class ReportError(Exception):
     pass
 
 
-def load_rows(path):
-    """The [[spec]] rows of a configuration and of every file it includes, in order."""
+def load_config(path):
+    """The [[spec]] rows of a configuration and of every file it includes, in order, and the
+    names of the cells that it simulates from a layout."""
     rows = []
+    drawn = []
     seen = set()
 
     def visit(name):
@@ -32,11 +34,12 @@ def load_rows(path):
         for included in [includes] if isinstance(includes, str) else includes:
             visit(included)
         rows.extend(table.get("spec", []))
+        drawn.extend(cell["name"] for cell in table.get("cell", []) if cell.get("layout"))
 
     visit(path)
     if not rows:
         raise ReportError(f"{path} holds no [[spec]] rows")
-    return rows
+    return rows, drawn
 
 
 def margin(row, value):
@@ -71,9 +74,10 @@ def parse_number(text, where):
 
 
 def read_values(path):
-    """values.csv of a signoff run as {(row, corner): value}, and the netlists it names.
+    """values.csv of a signoff run as {(row, corner): value}.
 
-    A corner's own settings (" vdd=1.98", ", sigma of 30 samples") are dropped from its name.
+    A corner's own settings (" vdd=1.98", ", sigma of 30 samples") are dropped from its name, and
+    the lines of single mismatch samples are left out.
     """
     try:
         with open(path, newline="") as handle:
@@ -83,15 +87,15 @@ def read_values(path):
     if not records or not {"row", "where", "value"} <= set(records[0]):
         raise ReportError(f"{path} has no row, where and value columns")
     values = {}
-    netlists = set()
     for record in records:
-        netlists.add(record.get("netlist") or "unnamed")
+        if re.search(r"\bsample \d+", record["where"]):
+            continue
         corner = re.split(r"[ ,]", record["where"].strip(), maxsplit=1)[0]
         key = (record["row"], corner)
         if key in values:
             raise ReportError(f"{path}: {record['row']} appears twice at {corner}")
         values[key] = parse_number(record["value"], path)
-    return values, netlists
+    return values
 
 
 def cell(row, value, worst):
@@ -215,6 +219,14 @@ def mismatch_report(rows, out, heading):
     return lines
 
 
+def netlist_text(drawn):
+    if not drawn:
+        return "Every block is simulated from its schematic netlist."
+    names = ", ".join(f"``{name}``" for name in drawn)
+    return (f"The drawn cells ({names}) are simulated from their extracted layout, every other "
+            "block from its schematic netlist.")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="reStructuredText report of a signoff sweep")
     parser.add_argument("kind", choices=("corners", "mismatch"))
@@ -227,11 +239,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        rows = load_rows(args.config)
-        values, netlists = read_values(os.path.join(args.out, "spec", "values.csv"))
+        rows, drawn = load_config(args.config)
         if args.kind == "corners":
             if not args.corners:
                 raise ReportError("--corners is needed for a corner report")
+            values = read_values(os.path.join(args.out, "spec", "values.csv"))
             body = corners_report(rows, values, args.corners.split(","), "Corner sweep")
         else:
             body = mismatch_report(rows, args.out, "Mismatch sweep")
@@ -242,7 +254,7 @@ def main(argv=None):
     minutes = args.seconds / 60
     intro = [f"Made by ``{args.command}`` on commit {args.commit}, in {minutes:.0f} minutes of wall "
              f"time, with ``python/sweep_report.py`` from the signoff output in ``{args.out}``. "
-             f"The netlists, as signoff names them: {', '.join(sorted(netlists))}.", ""]
+             f"{netlist_text(drawn)}", ""]
     print("\n".join(body[:3] + intro + body[3:]))
     return 0
 

@@ -52,15 +52,25 @@ def values_csv(folder, lines):
 # ROWS
 
 def test_rows_follow_the_include_chain(tmp_path):
-    rows = sweep_report.load_rows(str(configuration(tmp_path)))
+    rows, drawn = sweep_report.load_config(str(configuration(tmp_path)))
     assert [row["name"] for row in rows] == ["sfdr", "noise", "function", "offset_sigma", "settling"]
+    assert drawn == []
+
+
+def test_drawn_cells_are_named(tmp_path):
+    config = configuration(tmp_path)
+    config.write_text(config.read_text() + '\n[[cell]]\nname = "core"\nlayout = "core.gds"\n'
+                      '\n[[cell]]\nname = "plain"\n')
+    _, drawn = sweep_report.load_config(str(config))
+    assert drawn == ["core"]
+    assert "``core``" in sweep_report.netlist_text(drawn)
 
 
 def test_rows_fail_on_a_missing_include(tmp_path):
     config = tmp_path / "top.toml"
     config.write_text('include = "absent.toml"\n')
     with pytest.raises(sweep_report.ReportError):
-        sweep_report.load_rows(str(config))
+        sweep_report.load_config(str(config))
 
 
 # WORST CORNER
@@ -69,8 +79,8 @@ def test_rows_fail_on_a_missing_include(tmp_path):
 def test_worst_is_the_lowest_sfdr_in_either_order(tmp_path, order):
     given = {"a": 80.0, "b": 70.0}
     values_csv(tmp_path, [f"sfdr,{corner},{given[corner]},dB,schematic" for corner in order])
-    values, _ = sweep_report.read_values(tmp_path / "spec" / "values.csv")
-    rows = sweep_report.load_rows(str(configuration(tmp_path)))
+    values = sweep_report.read_values(tmp_path / "spec" / "values.csv")
+    rows, _ = sweep_report.load_config(str(configuration(tmp_path)))
     text = "\n".join(sweep_report.corners_report(rows, values, ["a", "b"], "Corners"))
     assert "70 (b)" in text
     assert "**70**" in text and "**80**" not in text
@@ -80,8 +90,8 @@ def test_worst_is_the_lowest_sfdr_in_either_order(tmp_path, order):
 def test_worst_is_the_highest_noise_in_either_order(tmp_path, order):
     given = {"a": 150.0, "b": 190.0}
     values_csv(tmp_path, [f"noise,{corner},{given[corner]},uV,schematic" for corner in order])
-    values, _ = sweep_report.read_values(tmp_path / "spec" / "values.csv")
-    rows = sweep_report.load_rows(str(configuration(tmp_path)))
+    values = sweep_report.read_values(tmp_path / "spec" / "values.csv")
+    rows, _ = sweep_report.load_config(str(configuration(tmp_path)))
     text = "\n".join(sweep_report.corners_report(rows, values, ["a", "b"], "Corners"))
     assert "190 (b)" in text
 
@@ -89,8 +99,8 @@ def test_worst_is_the_highest_noise_in_either_order(tmp_path, order):
 def test_two_sided_row_takes_the_nearer_bound(tmp_path):
     # 0.985 is 5 m from the lower bound, 1.008 only 2 m from the upper one
     values_csv(tmp_path, ["function,a,0.985,,schematic", "function,b,1.008,,schematic"])
-    values, _ = sweep_report.read_values(tmp_path / "spec" / "values.csv")
-    rows = sweep_report.load_rows(str(configuration(tmp_path)))
+    values = sweep_report.read_values(tmp_path / "spec" / "values.csv")
+    rows, _ = sweep_report.load_config(str(configuration(tmp_path)))
     text = "\n".join(sweep_report.corners_report(rows, values, ["a", "b"], "Corners"))
     assert "1.008 (b)" in text
 
@@ -98,8 +108,8 @@ def test_two_sided_row_takes_the_nearer_bound(tmp_path):
 def test_misses_and_absent_values_are_named(tmp_path):
     values_csv(tmp_path, ["sfdr,a,65.5,dB,schematic", "noise,a,150,uV,schematic",
                           "noise,b,150,uV,schematic"])
-    values, _ = sweep_report.read_values(tmp_path / "spec" / "values.csv")
-    rows = sweep_report.load_rows(str(configuration(tmp_path)))
+    values = sweep_report.read_values(tmp_path / "spec" / "values.csv")
+    rows, _ = sweep_report.load_config(str(configuration(tmp_path)))
     text = "\n".join(sweep_report.corners_report(rows, values, ["a", "b"], "Corners"))
     assert "65.5 (missed)" in text
     assert "missed at a, b" in text
@@ -107,10 +117,11 @@ def test_misses_and_absent_values_are_named(tmp_path):
 
 
 def test_a_corner_setting_is_dropped_from_the_name(tmp_path):
-    values_csv(tmp_path, ['noise,"a vdd=1.98",150,uV,extracted'])
-    values, netlists = sweep_report.read_values(tmp_path / "spec" / "values.csv")
-    assert values == {("noise", "a"): 150.0}
-    assert netlists == {"extracted"}
+    values_csv(tmp_path, ['noise,"a vdd=1.98",150,uV,schematic',
+                          'offset_sigma,"a, sigma of 3 samples",1.2,mV,schematic',
+                          "offset_sigma,a sample 1,0.5,mV,schematic"])
+    values = sweep_report.read_values(tmp_path / "spec" / "values.csv")
+    assert values == {("noise", "a"): 150.0, ("offset_sigma", "a"): 1.2}
 
 
 # BROKEN INPUT
@@ -145,7 +156,7 @@ def sample_logs(folder, offsets):
 
 def test_mismatch_gives_mean_sigma_and_worst(tmp_path):
     sample_logs(tmp_path, [1.0, -3.0, 2.0])
-    rows = [row for row in sweep_report.load_rows(str(configuration(tmp_path)))
+    rows = [row for row in sweep_report.load_config(str(configuration(tmp_path)))[0]
             if row["name"] == "offset_sigma"]
     text = "\n".join(sweep_report.mismatch_report(rows, str(tmp_path), "Mismatch"))
     assert "- 0\n" in text                       # mean of 1, -3 and 2
@@ -155,7 +166,7 @@ def test_mismatch_gives_mean_sigma_and_worst(tmp_path):
 
 def test_mismatch_fails_on_a_missing_sample(tmp_path):
     sample_logs(tmp_path, [1.0, 2.0])
-    rows = sweep_report.load_rows(str(configuration(tmp_path)))
+    rows, _ = sweep_report.load_config(str(configuration(tmp_path)))
     with pytest.raises(sweep_report.ReportError):
         sweep_report.mismatch_report(rows, str(tmp_path), "Mismatch")
 
@@ -163,7 +174,7 @@ def test_mismatch_fails_on_a_missing_sample(tmp_path):
 def test_mismatch_fails_on_a_sample_without_its_figure(tmp_path):
     sample_logs(tmp_path, [1.0, 2.0, 3.0])
     (tmp_path / "spec" / "offset" / "tt_sample_2" / "run.log").write_text("nothing\n")
-    rows = sweep_report.load_rows(str(configuration(tmp_path)))
+    rows, _ = sweep_report.load_config(str(configuration(tmp_path)))
     with pytest.raises(sweep_report.ReportError):
         sweep_report.mismatch_report(rows, str(tmp_path), "Mismatch")
 
