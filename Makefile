@@ -53,9 +53,12 @@ test: pytest signoff
 
 # CORNER AND MISMATCH SWEEPS
 # Outside signoff/, so CI does not run them. Each takes the whole machine: start it in the background.
-CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot,tt_1v62_0c,tt_1v62_105c,tt_1v98_0c,tt_1v98_105c,\
-ss_1v98_0c,ss_1v98_105c,ff_1v62_0c,ff_1v62_105c,sf_1v62_0c,sf_1v62_105c,sf_1v98_0c,sf_1v98_105c,\
-fs_1v62_0c,fs_1v62_105c,fs_1v98_0c,fs_1v98_105c
+CORNER_LIST := tt ss_cold ss_hot ff_cold ff_hot tt_1v62_0c tt_1v62_105c tt_1v98_0c tt_1v98_105c \
+  ss_1v98_0c ss_1v98_105c ff_1v62_0c ff_1v62_105c sf_1v62_0c sf_1v62_105c sf_1v98_0c sf_1v98_105c \
+  fs_1v62_0c fs_1v62_105c fs_1v98_0c fs_1v98_105c
+empty :=
+comma := ,
+CORNERS := $(subst $(empty) $(empty),$(comma),$(strip $(CORNER_LIST)))
 SWEEP_BENCHES := tran track step noise stress loop startup amp vth ota_cm
 COMMIT = $(shell git describe --always --dirty)
 JOBS ?= 8

@@ -100,49 +100,49 @@ C {lab_pin.sym} 620 400 0 0 {name=l57 lab=PCAS}
 C {lab_pin.sym} 660 370 0 1 {name=l58 lab=TB}
 C {lab_pin.sym} 660 430 0 1 {name=l59 lab=XB}
 C {lab_pin.sym} 660 400 0 1 {name=l60 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 960 400 0 0 {name=M15 L=0.5 W=54.6 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 400 0 0 {name=M15 L=0.5 W=81.9 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 940 400 0 0 {name=l61 lab=XA}
 C {lab_pin.sym} 980 370 0 1 {name=l62 lab=OUTP}
 C {lab_pin.sym} 980 430 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 980 400 0 1 {name=l64 lab=VSS}
-T {output driver, gm sets the second pole} 1000 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 400 0 0 {name=M16 L=0.5 W=54.6 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+T {output driver, nine fingers so gm2 keeps the second pole with the 6 pF output cap} 1000 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 400 0 0 {name=M16 L=0.5 W=81.9 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 400 0 0 {name=l65 lab=XB}
 C {lab_pin.sym} 1300 370 0 1 {name=l66 lab=OUTN}
 C {lab_pin.sym} 1300 430 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 1300 400 0 1 {name=l68 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 400 0 0 {name=M17 L=0.5 W=109.2 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 400 0 0 {name=M17 L=0.5 W=163.8 nf=9 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 400 0 0 {name=l69 lab=CMC}
 C {lab_pin.sym} 1620 370 0 1 {name=l70 lab=VDD}
 C {lab_pin.sym} 1620 430 0 1 {name=l71 lab=OUTP}
 C {lab_pin.sym} 1620 400 0 1 {name=l72 lab=VDD}
-T {output source, gate is the CM control} 1640 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M18 L=0.5 W=109.2 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
+T {output source, gate is the CM control, scaled with M15 so the 1/6 replica in bias still holds} 1640 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M18 L=0.5 W=163.8 nf=9 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 600 0 0 {name=l73 lab=CMC}
 C {lab_pin.sym} 20 570 0 1 {name=l74 lab=VDD}
 C {lab_pin.sym} 20 630 0 1 {name=l75 lab=OUTN}
 C {lab_pin.sym} 20 600 0 1 {name=l76 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 600 0 0 {name=C1 W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 600 0 0 {name=C1 W=54.77 L=54.77 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 320 570 0 1 {name=l77 lab=ZA}
 C {lab_pin.sym} 320 630 0 1 {name=l78 lab=OUTP}
-T {Miller cap, 5 pF: first-stage noise band; 6 pF slews past 0.05 % at ss_hot} 360 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 600 0 0 {name=C2 W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {Miller cap, 6 pF sets the hold noise band, 6.5 pF rings past 0.02 % at ss_cold} 360 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 600 0 0 {name=C2 W=54.77 L=54.77 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 640 570 0 1 {name=l79 lab=ZB}
 C {lab_pin.sym} 640 630 0 1 {name=l80 lab=OUTN}
-C {sky130_fd_pr/res_high_po.sym} 960 600 0 0 {name=R1 W=2 L=2.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 960 600 0 0 {name=R1 W=2 L=1.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 960 570 0 1 {name=l81 lab=ZA}
 C {lab_pin.sym} 960 630 0 1 {name=l82 lab=XA}
 C {lab_pin.sym} 940 600 0 0 {name=l83 lab=VSS}
-T {nulling resistor, short for less series noise, zero above the second pole} 1000 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1280 600 0 0 {name=R2 W=2 L=2.4 model=res_high_po spiceprefix=X mult=1}
+T {nulling resistor, shortened with the wider driver, zero above the second pole} 1000 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1280 600 0 0 {name=R2 W=2 L=1.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1280 570 0 1 {name=l84 lab=ZB}
 C {lab_pin.sym} 1280 630 0 1 {name=l85 lab=XB}
 C {lab_pin.sym} 1260 600 0 0 {name=l86 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 600 0 0 {name=C3 W=44.72 L=44.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 600 0 0 {name=C3 W=54.77 L=54.77 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1600 570 0 1 {name=l87 lab=OUTP}
 C {lab_pin.sym} 1600 630 0 1 {name=l88 lab=VSS}
-T {output cap, 4 pF: output-stage noise band; 5 pF slews past 0.02 % at ss_hot} 1640 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=C4 W=44.72 L=44.72 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {output cap, 6 pF limits the output-stage noise band, 7 pF rings past 0.02 % at ss_hot} 1640 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=C4 W=54.77 L=54.77 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 1 {name=l89 lab=OUTN}
 C {lab_pin.sym} 0 830 0 1 {name=l90 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2280 640 0 0 {name=M19 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}

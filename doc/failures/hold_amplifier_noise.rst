@@ -34,16 +34,167 @@ slewing, not margin. A 6 pF Miller capacitor slews the first stage (118 uA of ca
 a 5 or 6 pF output capacitor slews the output stage, and both put the 0.6 V step past 0.02 % at
 ss_hot.
 
-| Attempt | Hold term (uV) | Settling at ss_hot | Result |
-|---|---|---|---|
-| C1 5 pF, C3 4 pF | 125 tt, 133 ss_hot | 0.004 % | kept, with the shorter R1 |
-| plus R1 L = 2.4 um | 121 tt, 163 ff_hot | 0.0007 % | adopted |
-| C1 5 pF, C3 5 pF | 119 tt, 149 ff_hot | 0.034 to 0.043 % | misses 0.02 % |
-| C1 6 pF, C3 6 pF, R1 L = 2.4 um | 137 ff_hot | 0.23 % | misses the 0.05 % row |
-| longer nfets (M3-M8 L = 4, M15/M16 L = 1, replicas matched) | 120 tt | | 64 degrees at tt; narrowing M15 to its old current left 38 degrees and 175 uV at ff_hot |
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Hold term (uV)
+     - Settling at ss_hot
+     - Result
+   * - C1 5 pF, C3 4 pF
+     - 125 tt, 133 ss_hot
+     - 0.004 %
+     - kept, with the shorter R1
+   * - plus R1 L = 2.4 um
+     - 121 tt, 163 ff_hot
+     - 0.0007 %
+     - adopted in this pass
+   * - C1 5 pF, C3 5 pF
+     - 119 tt, 149 ff_hot
+     - 0.034 to 0.043 %
+     - misses 0.02 %
+   * - C1 6 pF, C3 6 pF, R1 L = 2.4 um
+     - 137 ff_hot
+     - 0.23 %
+     - misses the 0.05 % row
+   * - longer nfets (M3-M8 L = 4, M15/M16 L = 1, replicas matched)
+     - 120 tt
+     -
+     - 64 degrees at tt, and narrowing M15 to its old current left 38 degrees and 175 uV at ff_hot
+   * - output stage 1.5 times wider (M15-M18 nine fingers), C3 6 pF, R1 L = 1.6 um
+     - 154 ff_hot
+     -
+     - the output stage alone buys little
+   * - as above, R1 L = 2.4 um
+     - 160 ff_hot
+     -
+     -
+   * - as above, R1 L = 1.2 or 0.8 um
+     - 153 ff_hot
+     -
+     - R1's noise hardly follows its value
+   * - as above with R1 L = 1.2 um, C3 7 pF
+     - 149 ff_hot
+     -
+     -
+   * - output stage 1.5 times wider, C1 6 pF, C3 6 pF, R1 L = 1.2 um
+     - 109 tt, 143 ff_hot
+     - 0.018 %
+     - adopted (0.006 % at ss_cold)
+   * - as adopted, C3 7 pF
+     - 140 ff_hot
+     - 0.042 %
+     - misses 0.02 %
+   * - as adopted, C1 6.5 pF
+     - 140 ff_hot
+     - 0.009 %
+     - 0.034 % at ss_cold, misses 0.02 %
+   * - as adopted, C1 7 pF
+     - 137 ff_hot
+     - 0.13 %
+     - misses the 0.05 % row
+   * - cascode and sense current 1.5 times (M5-M14, replica in bias to match), C1 7.5 pF, output stage 1.5 times
+     - 142 ff_hot
+     - 0.093 %
+     - gm1 is unchanged, so the loop is too slow for 7.5 pF
+   * - same first stage, output stage as before
+     - 154 ff_hot
+     -
+     - the added cascode and sense current is noisy
+   * - first stage 4/3 (tail, pair width, sinks, sense, cascodes), C1 6.7 pF, output stage 4/3, C3 5.3 pF
+     - 149 ff_hot
+     -
+     - the wider pair drops beta from 0.65 to 0.58, 206 uV in total
+   * - as above with the pair at its old width
+     - 148 ff_hot
+     -
+     - 200 uV in total, for 0.97 mW more at ff_hot
+   * - as above, output stage as before
+     - 155 ff_hot
+     -
+     -
 
 The first, third and fourth rows come from the noise bench before its track term was corrected,
-and before the core was drawn. With both, the adopted design reads a hold term of 107 uV (ss_cold)
-to 163 uV (ff_hot) and a total of 145 to 211 uV, so the noise row is still missed at ff_hot. The
-next step is more slew current: a larger cascode current and output-stage current would let C1 and
-C3 grow again, within the 3.6 mW budget.
+and before the core was drawn. With both, the design of this pass reads a hold term of 107 uV
+(ss_cold) to 163 uV (ff_hot) and a total of 145 to 211 uV, so the noise row was still missed at
+ff_hot. The rows from the output stage on belong to the third pass below. Their ff_hot and
+settling figures come from copies of the noise and step decks of a ``signoff sim`` run, with the
+amplifier netlist swapped and the same ngspice init file, and the adopted row was then rerun
+through ``signoff sim`` at every corner.
+
+Third pass: output stage and Miller capacitor
+---------------------------------------------
+
+**Seen.** At ff_hot the hold term splits differently from tt. The nulling resistors and the output
+nfets take about 20 % each, the sinks, the input pair and the CM sense devices 12 to 13 % each, the
+flip switches 10 % and M17/M18 7 %. The track term is 134 uV there, so the hold term must stay
+under 149 uV for 200 uV and under 135 uV for 190 uV.
+
+**Cause.** The step bench shows where the 40 ns go at ss_hot. After the reset the first stage slews
+for about 17 ns, with the top load's 120 uA charging one Miller capacitor (the output stage never
+slews), and the loop then settles with an overshoot of about 2 %. The error read at 40 ns sits on
+the tail of that overshoot, so it moves by several times between neighbouring capacitor sizes. A
+larger C1 with the same gm1 slows that tail, and a larger C3 lowers the second pole and deepens the
+overshoot. More cascode current for the slew also passes through the sinks and sense devices, and
+their noise takes back most of what the larger C1 gives. A wider input pair for more gm1 loads the
+islands and lowers beta. The noise of R1/R2 barely follows their value (153 uV at L = 0.8 and
+1.2 um, 160 uV at 2.4 um), most likely because the band through which it reaches the output
+narrows as R grows.
+
+**Change.** The output stage is 1.5 times wider at the same current density (M15-M18 nine fingers),
+so its current rises from 296 to 444 uA a side at the tt operating point, and C3/C4 grew to 6 pF
+with it. M15 and
+M17 scale together, so the output replica in bias needs no change. C1/C2 went to 6 pF and R1/R2 to
+L = 1.2 um. The bench current and the first stage are unchanged.
+
+The adopted design reads as follows. The loop margins come from the loop bench, which was not run
+at ss_hot and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Total (uV)
+     - Hold term (uV)
+     - Track term (uV)
+     - Settling
+     - Loop margin (deg)
+   * - tt
+     - 155.0
+     - 108.6
+     - 110.6
+     - 0.0001 %
+     - 76.7
+   * - ss_cold
+     - 136.9
+     - 95.6
+     - 98.0
+     - 0.0056 %
+     - 75.8
+   * - ss_hot
+     - 162.4
+     - 115.4
+     - 114.3
+     - 0.0176 %
+     -
+   * - ff_cold
+     - 159.9
+     - 111.1
+     - 115.1
+     - 0.0002 %
+     - 75.8
+   * - ff_hot
+     - 196.2
+     - 143.3
+     - 133.9
+     - 0.0002 %
+     -
+
+The first-stage CM loop keeps 108 to 110 degrees (tt, ss_cold, ff_cold), the gain at ss_cold is
+99.1 dB and the start-up at ss_cold takes 0.40 us. At tt the power is 3.10 mW instead of 2.61 mW.
+The held HD3 at tt stays at -92.4 dBc. The SFDR of that run fell from 90.3 to 86.9 dB, but both
+were taken at the solver's default tolerances, which the note "Convergence of the transient
+benches" finds too loose for this figure. The noise row is met
+at every corner, with 4 uV to spare at ff_hot. Every step further (C1 6.5 or 7 pF, C3 7 pF) rang
+past 0.02 % at ss_hot or ss_cold. Note that the design of the second pass already read 0.030 % at
+ss_cold on the same bench, so its 0.0007 % at ss_hot was not its worst corner.
