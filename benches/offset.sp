@@ -12,6 +12,7 @@ vtrk trksrc 0 0
 xdut vdd vss inp inn outp outn vcm ibias clk trk kea_hold
 
 .save v(outp) v(outn) v(xdut.xopen.vcmb)
+.options reltol=1e-4
 .tran 0.1n 600n
 .control
 set num_threads=1

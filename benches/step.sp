@@ -18,7 +18,8 @@ vtrk trksrc 0 0
 xdut vdd vss inp inn outp outn vcm ibias clk trk kea_hold
 
 .save v(vdd) v(outp) v(outn) v(clk) v(xdut.xopen.ph2) v(xdut.xopen.vcmb)
-.tran 0.05n {450n+tlong}
+.options reltol=1e-5
+.tran 0.1n {450n+tlong}
 
 .control
 set num_threads=1

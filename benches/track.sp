@@ -15,7 +15,8 @@ vtrk trksrc 0 pwl(0 0 410n 0 410.5n {vdd})
 xdut vdd vss inp inn outp outn vcm ibias clk trk kea_hold
 
 .save v(inp) v(xdut.xopen.topp) v(xdut.xopen.botp) v(xdut.xopen.topn) v(xdut.xopen.botn) v(xdut.xopen.xcore.xswp_g) v(xdut.xopen.vcmb)
-.tran 0.02n {tstop} {tstart}
+.options reltol=1e-4
+.tran 0.05n {tstop} {tstart}
 
 .control
 set num_threads=1

@@ -19,7 +19,10 @@ vtrk trksrc 0 0
 xdut vdd vss inp inn outp outn vcm ibias clk trk kea_hold
 
 .save v(vdd) v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.xopen.ph1e) i(vdd) v(xdut.xopen.vcmb)
-.tran 0.5n {tstop}
+* At looser tolerances the solver's own error, mostly a third harmonic, sets the SFDR (see the
+* note "Convergence of the transient benches").
+.options reltol=1e-5
+.tran 0.1n {tstop}
 
 .control
 set num_threads=1

@@ -112,7 +112,10 @@ at which the sign-off runs it.
      - The output noise was 236.6 uV at ff_hot and 197.2 uV at ss_hot against 200 uV. The hold
        amplifier's term (138 to 201 uV) was far over its budget of 110 uV.
      - High
-     - @@R1_FIX@@
+     - The Miller and output capacitors went from 3.5 and 2 pF to 6 pF each, and the output stage is
+       1.5 times wider at the same current density so that it slews the larger load. The loop is
+       slower and lower in noise band, and settling keeps below 0.02 %. The track term now reads the
+       sampled charge (R2). See the failure note on the hold amplifier's noise and the noise budget.
      - ``noise``: ``vn_hold_uv`` and ``vn_uv`` at every corner; the noise budget note; ``step``:
        ``settle_error_pct``; ``loop``: ``pm_deg``.
    * - R2
@@ -152,7 +155,11 @@ at which the sign-off runs it.
      - The SFDR that CI reported was the solver's error, not the circuit's: 89.6 dB at reltol 1e-3
        and 125.1 dB at 1e-6 at tt.
      - High
-     - @@R6_FIX@@
+     - Solver settings chosen per bench by convergence: ``tran`` at reltol 1e-5 with a 0.1 ns
+       largest step, ``step`` at 1e-5, ``track`` and ``offset`` at 1e-4. At ss_hot, the corner that
+       sets the row, the SFDR is converged to about 0.5 dB. At the other corners the solver's error
+       still sets it, so their figures are lower than the circuit's and conservative. No affordable
+       setting converges at tt (118 dB at 1e-6, still moving).
      - The convergence table in the note on transient convergence.
    * - R7
      - Every deck repeated the supply, bias, VCM, source impedances, loads and settled start, and two
