@@ -27,50 +27,80 @@ gain is one to within the amplifier's loop gain.
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/kea_hold.toml` in CI on a clean clone
-of commit 83054af (`.ci/run`, 19 minutes on 8 cores). All but one are figures of the schematic
-netlists with estimated wire loads; no layout is drawn yet. `switch_hd3_model` is a figure of the
-HD3 model, fed by an ngspice sweep of one nfet_01v8 at each corner. The
-worst column is the worst of tt, ss_cold (ss, 1.62 V, 0 C), ss_hot (ss, 1.62 V, 105 C), ff_cold
-(ff, 1.98 V, 0 C) and ff_hot (ff, 1.98 V, 105 C), and the stress rows run every corner at 1.98 V.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 221ac76 with an
+empty HOME, which ran `signoff run` on `signoff/core.toml` and `signoff/kea_hold.toml`. It took
+38 minutes of wall time and 193 CPU-minutes (user and system, ngspice included) on 8 cores, while
+the `make corners` and `make mc` runs shared the machine at low priority, so the wall time is an
+upper bound. Every bench of the whole circuit simulates the drawn core from its extraction (Magic,
+capacitance only) and the other blocks from their schematic netlists with estimated wire loads.
+`switch_hd3_model` is a figure of the HD3 model, fed by an ngspice sweep of one nfet_01v8 at each
+corner. The worst column is the worst of tt, ss_cold (ss, 1.62 V, 0 C), ss_hot (ss, 1.62 V, 105 C),
+ff_cold (ff, 1.98 V, 0 C) and ff_hot (ff, 1.98 V, 105 C), and the stress rows run every corner at
+1.98 V. The SFDR at tt is still limited by the solver's error and reads low; at ss_hot it is
+converged to about 0.5 dB, and ss_cold, where this run reads the worst figure, was not part of the
+convergence study (see the note on transient convergence). Both planted faults were caught in that
+run.
 
 | Row | Limit | tt | Worst | Status |
 |---|---|---|---|---|
-| sfdr | at least 66 dB | 89.6 dB | 82.7 dB (ss_hot) | met |
-| switch_hd3 | at most -78 dBc | -147.1 dBc | -124.3 dBc (ff_hot) | met |
-| settling | at most 0.05 % | 0.0003 % | 0.0006 % (ff_hot) | met |
-| offset_sigma | at most 2 mV | 1.52 mV (30 samples) | tt only | met |
-| noise | at most 200 uV | 186.5 uV | 236.6 uV (ff_hot) | missed, pending |
-| overstress (1.98 V) | at most 1 ns | 0.073 ns | 0.083 ns (ss_cold) | met |
-| power | at most 3.6 mW | 2.61 mW | tt only | met |
-| model_agreement | at most 3 dB | not built | | pending |
-| sfdr_stretch | at least 72 dB | 89.6 dB | tt only | met (stretch) |
-| function_tt | gain 0.98 to 1.01 | 1.0001 | tt only | met |
-| function | gain 0.98 to 1.01 | 1.0001 | 1.0002 (ff_cold) | met |
-| loop_stability | at least 60 deg | 76.5 deg | 74.7 deg (ss_cold) | met |
-| cm_stability | at least 45 deg | 111.1 deg | 110.2 deg (ff_cold) | met |
-| startup | at most 5 us | 0.30 us | 0.40 us (ff_cold) | met |
-| logic_bench, logic_reset | 0 | not built | | pending |
-| logic_setup_slack, logic_hold_slack, logic_route | 0 ns, 0 ns, 0 | not built | | pending |
-| amp_gain | at least 70 dB | 99.0 dB | 91.8 dB (ss_hot) | met |
-| switch_hd3_model | at most -90 dBc | -125.4 dBc | -121.8 dBc (ss_hot) | met |
-| junction_forward (1.98 V) | at most 300 mV | 244.6 mV | 300.5 mV (ff_cold) | missed, pending |
+| sfdr | at least 66 dB | 112.1 dB | 96.44 dB (ss_cold) | met |
+| switch_hd3 | at most -78 dBc | -131.2 dBc | -125.1 dBc (ss_cold) | met |
+| settling | at most 0.05 % | 0.0001167 % | 0.01752 % (ss_hot) | met |
+| offset_sigma | at most 2 mV | 1.509 mV (30 samples) | tt only | met |
+| noise | at most 200 uV | 155 uV | 196.1 uV (ff_hot) | met |
+| overstress (1.98 V) | at most 1 ns | 0.1427 ns | 0.1799 ns (ss_cold) | met |
+| power | at most 3.6 mW | 3.098 mW | tt only | met |
+| model_agreement | at most 3 dB | not built |  | pending |
+| sfdr_stretch | at least 72 dB | 112.1 dB | tt only | met (stretch) |
+| function_tt | 0.98 to 1.01 | 1.001 | tt only | met |
+| function | 0.98 to 1.01 | 1.001 | 1.001 (ff_cold) | met |
+| loop_stability | at least 60 deg | 76.67 deg | 74.66 deg (ff_hot) | met |
+| cm_stability | at least 45 deg | 109.3 deg | 107 deg (ff_cold) | met |
+| startup | at most 5 us | 0.295 us | 0.395 us (ss_cold) | met |
+| logic_bench | at most 0 | not built |  | pending |
+| logic_reset | at most 0 | not built |  | pending |
+| logic_setup_slack | at least 0 ns | not built |  | pending |
+| logic_hold_slack | at least 0 ns | not built |  | pending |
+| logic_route | at most 0 | not built |  | pending |
+| junction_forward (1.98 V) | at most 300 mV | 237.7 mV | 263.9 mV (ff_cold) | met |
+| amp_gain | at least 70 dB | 98.85 dB | 91.92 dB (ss_hot) | met |
+| switch_hd3_model | at most -90 dBc | -120 dBc | -114.7 dBc (ss_hot) | met |
+| fold_cm_stability | at least 45 deg | 108.9 deg | 107.1 deg (ff_hot) | met |
 
-The last three rows are the project's own. `amp_gain` is the amplifier budget of the
-design review, `switch_hd3_model` is the sizing check of the switch from the HD3 model, and
-`junction_forward` is the largest forward bias of any bulk or well junction at 1.98 V. Rows not met
-and parts not built yet are listed, each with its reason, in `signoff/pending`, which CI prints.
+The rows below the specification's are the project's own. `amp_gain` is the amplifier budget of the
+design review, `switch_hd3_model` is the sizing check of the switch from the HD3 model,
+`junction_forward` is the largest forward bias of any bulk, well or deep n-well junction at 1.98 V,
+and `fold_cm_stability` is the phase margin of the amplifier's first-stage common-mode loop. Rows
+not met and parts not built yet are listed, each with its reason, in `signoff/pending`, which CI
+prints.
+
+The drawn core (`make core`) holds both input switches with their boost capacitors, the two 1 pF
+sampling capacitors and the bottom-plate switches, mirror-symmetric about one vertical axis. It is
+113.2 um by 59.8 um (6780 um2 as signoff measures it), DRC clean in the kit's KLayout deck and
+Magic's full rules, and matched by LVS. `signoff/core.toml` signs it off on its own at tt, ss_hot and
+ff_cold with one row, the input switches' track-mode HD3 across the sampling capacitors:
+-129.4 dBc at tt, -124.9 dBc at ss_hot and -136.0 dBc at ff_cold in the same CI run, all on the
+extracted core, against the specification's -78 dBc.
+
+![The drawn core](doc/kea_hold_core.png)
+
+`make corners` and `make mc` run the same benches over the whole box (every process corner at both
+supplies and both temperatures) and over fixed-seed mismatch. Their last runs are recorded in
+`doc/corners.rst` and `doc/mismatch.rst`.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make typ` | the whole circuit at typical on a coherent 128-sample record; `make typ FIN=4.9e6` snaps the input to the nearest odd bin (4.921875 MHz by default) |
-| `make test` | builds the netlists, runs the measurement tests, then `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make core` | draws the core in Magic (`layout/kea_hold_core.tcl`) into `build/layout/`; `make core-plot` redraws `doc/kea_hold_core.png` with KLayout |
+| `make corners` | every bench at all 21 corners of the box, into `doc/corners.rst` (about an hour of an 8-core machine) |
+| `make mc` | fixed-seed mismatch at tt (30 samples of `offset`, 10 of `tran` and `step`), into `doc/mismatch.rst` |
+| `make test` | builds the netlists and the core, runs the measurement tests, then `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 
-Both build what they need from the sources in the repository. They need ngspice 45, xschem with
-the SKY130 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the project's
-sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN`
+They build what they need from the sources in the repository. They need ngspice 45, xschem and
+Magic with the SKY130 PDK under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`) for the plot,
+Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN`
 means that everything that failed stands in `signoff/pending`.
 
 ## Files
@@ -78,11 +108,14 @@ means that everything that failed stands in `signoff/pending`.
 | Folder | Content |
 |---|---|
 | `xschem/` | leaf schematics: `bootsw`, `bpsw`, `shortsw`, `ota`, `cmfb`, `bias`, `clkgen` |
-| `spice/` | `kea_hold_core`, `flipsw`, `kea_hold` (with `kea_hold_open`, the same circuit with its hold loop brought out), and `pw2dn` |
-| `benches/` | ngspice decks, one for each bench of the sign-off |
-| `python/` | coherent FFT, held-record and loop-gain figures, stress scan and HD3 model, with their tests |
-| `signoff/` | the sign-off configuration, the copy of the locked limits, and `pending` |
-| `doc/` | design review, failure notes, tolerance table |
+| `spice/` | `kea_hold_core`, `flipsw`, `kea_hold` (with `kea_hold_open`, the same circuit with its hold loop brought out), and `pw2dn` with the well diodes of the drawn switch |
+| `layout/` | the Magic script of the core and the script of its picture |
+| `benches/` | ngspice decks, one for each bench of the sign-off, the shared harness and the keepers of the small-signal benches |
+| `python/` | coherent FFT, held-record and loop-gain figures, stress scan, HD3 model and the sweep report, with their tests |
+| `signoff/` | the sign-off configurations (`kea_hold.toml`, `core.toml`), the copy of the locked limits, and `pending` |
+| `sweep/` | the configurations of `make corners` and `make mc`, outside `signoff/` so that CI does not run them |
+| `tests/cases/` | the planted faults, each a patch that signoff applies to a copy |
+| `doc/` | design review, failure notes, noise budget, transient convergence, corner and mismatch runs |
 
 ## Notes
 
@@ -90,10 +123,14 @@ means that everything that failed stands in `signoff/pending`.
   rather than a leaf schematic.
 - The kit's `sky130_fd_pr__model__parasitic__diode_pw2dn` stops every operating point in ngspice 45.
   `spice/pw2dn.spice` is the kit's card without its picohm series resistance (see the failure note
-  "The kit's well diode stops every operating point").
-- Two rows are still missed. The output noise at ff_hot is 237 uV, mostly the hold amplifier's own
-  output stage. At ff_cold the N island dips to -0.30 V when the flip switches close, which forward
-  biases the drain of its bottom-plate nfet by 300.5 mV against the project's own limit of 300 mV.
+  "The kit's well diode stops every operating point"). Magic extracts no such diode, so the diodes of
+  the drawn p-wells sit one level above the core, sized from the drawn wells.
 - ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure
-  is an estimate from `.noise`: the track term across the sampling capacitors, scaled by 1/beta,
-  and the hold term at the output.
+  is an estimate from `.noise`: the sampled charge of the islands in track (or kT/(beta Cs) where
+  that is larger, because the kit's nfet reads about 12 % under kT/C in triode), and the hold term
+  at the output.
+- The SFDR at tt is still set by the solver's error, not by the circuit: no affordable tolerance
+  converges there (see the note on transient convergence). At ss_hot the figure is converged to
+  about 0.5 dB. The worst figure (ss_cold) has not been checked against a tighter setting.
+- Two planted faults are caught in CI: the sampling p-wells tied to VSS (caught by `overstress`) and
+  the sampling p-well taps drawn onto the boost capacitors' p-wells (caught by `lvs`).
