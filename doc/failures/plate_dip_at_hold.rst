@@ -21,7 +21,8 @@ recharge pfet of the boost capacitor then turned on later.
 
 **Fix.** The sampling nfet went from W = 20 um (4 fingers) to 10 um (2 fingers). The switch model
 still puts its track-mode HD3 below -114 dBc (R0 of 125 ohm at ss_hot), and the flip switches, which
-reuse the cell, stay at 135 ohm at ss_cold with 74 degrees of loop phase margin.
+reuse the cell, measure 133 ohm at ss_cold with 75.8 degrees of loop phase margin (the CI run of
+commit 221ac76, with the larger boost capacitor below).
 
 With the core drawn and extracted, a second junction set the row: the drain of the pfet that
 recharges the boost capacitor (M4, its n-well on the capacitor's top plate CT). At the start of hold
@@ -30,5 +31,6 @@ that the gate took in track, so CT sits below VDD until M4 has recharged it. The
 nets carry about 90 fF of wiring, which raised that deficit to 383 mV at ff_cold. A wider M4 made it
 worse (406 mV), because its own capacitance adds to the gate's. The boost capacitor went from 20 to
 28 um square (0.81 to 1.57 pF), which lowers the share of the charge that the gate takes and raises
-the gate drive. The largest forward bias of any junction is now below 300 mV at every corner (see the
-README's results for the run).
+the gate drive. In the CI run of commit 221ac76, on the extracted core, the largest forward bias of
+any junction is 263.9 mV at ff_cold and 237.7 mV at tt, both at 1.98 V, with M4's drain the worst
+junction at four of the five corners. At ff_cold the bottom-plate nfets' drains come next, at 179 mV.
