@@ -123,9 +123,10 @@ at which the sign-off runs it.
      - Medium
      - The bench now integrates the islands' charge, (Cs + Cp) V_BOT - Cs V_TOP over Cs, with Cp from
        the beta it measures, and prints the closed form beside it with Cs and the temperature of the
-       corner. The charge reads 100 uV at tt on the drawn core, still 9 % under the closed form,
-       because the kit's nfet gives 12 % less than kT/C in triode (56.8 against 64.4 uV for a 10 um
-       switch on 1 pF, one ngspice run at tt). The row takes the larger of the two.
+       corner. The charge reads 99.7 uV at tt on the drawn core (the CI run of commit 221ac76), still
+       10 % under the closed form, because the kit's nfet gives 12 % less than kT/C in triode (56.8
+       against 64.4 uV for a 10 um switch on 1 pF, one ngspice run at tt). The row takes the larger
+       of the two.
      - ``noise``: ``vn_charge_uv``, ``vn_ktc_uv``, ``vn_track_uv`` and ``cs_pf`` at every corner.
    * - R3
      - In the gap between PH1 falling and PH2 rising, both floating top plates and their islands fell
