@@ -62,6 +62,7 @@ CORNERS := $(subst $(empty) $(empty),$(comma),$(strip $(CORNER_LIST)))
 SWEEP_BENCHES := tran track step noise stress loop startup amp vth ota_cm
 COMMIT = $(shell git describe --always --dirty)
 JOBS ?= 8
+NOTE ?=
 
 .PHONY: corners mc
 corners: netlist core
@@ -69,7 +70,7 @@ corners: netlist core
 	signoff sim sweep/corners.toml $(SWEEP_BENCHES) --corner $(CORNERS) -j $(JOBS) --out build/corners \
 	  > build/corners.log 2>&1; \
 	python3 python/sweep_report.py corners --out build/corners --config sweep/corners.toml \
-	  --corners $(CORNERS) --command "make corners" --commit $(COMMIT) \
+	  --corners $(CORNERS) --command "make corners" --commit $(COMMIT) --note "$(NOTE)" \
 	  --seconds $$(( $$(date +%s) - start )) > build/corners.rst && mv build/corners.rst doc/corners.rst
 
 mc: netlist core
@@ -77,5 +78,5 @@ mc: netlist core
 	signoff sim sweep/mismatch.toml tran step offset --corner tt -j $(JOBS) --out build/mismatch \
 	  > build/mismatch.log 2>&1; \
 	python3 python/sweep_report.py mismatch --out build/mismatch --config sweep/mismatch.toml \
-	  --command "make mc" --commit $(COMMIT) \
+	  --command "make mc" --commit $(COMMIT) --note "$(NOTE)" \
 	  --seconds $$(( $$(date +%s) - start )) > build/mismatch.rst && mv build/mismatch.rst doc/mismatch.rst

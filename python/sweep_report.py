@@ -236,6 +236,7 @@ def main(argv=None):
     parser.add_argument("--command", required=True, help="the command that made the sweep")
     parser.add_argument("--commit", required=True)
     parser.add_argument("--seconds", type=float, required=True, help="wall time of the sweep")
+    parser.add_argument("--note", default="", help="a sentence on how the sweep differs from CI")
     args = parser.parse_args(argv)
 
     try:
@@ -254,7 +255,7 @@ def main(argv=None):
     minutes = args.seconds / 60
     intro = [f"Made by ``{args.command}`` on commit {args.commit}, in {minutes:.0f} minutes of wall "
              f"time, with ``python/sweep_report.py`` from the signoff output in ``{args.out}``. "
-             f"{netlist_text(drawn)}", ""]
+             f"{netlist_text(drawn)}" + (f" {args.note}" if args.note else ""), ""]
     print("\n".join(body[:3] + intro + body[3:]))
     return 0
 

@@ -185,3 +185,13 @@ def test_command_line_fails_without_output(tmp_path, capsys):
                               "--commit", "0", "--seconds", "1"])
     assert code != 0
     assert capsys.readouterr().out == ""
+
+
+def test_command_line_writes_the_note(tmp_path, capsys):
+    values_csv(tmp_path, ["sfdr,a,70,dB,schematic"])
+    code = sweep_report.main(["corners", "--out", str(tmp_path), "--config",
+                              str(configuration(tmp_path)), "--corners", "a", "--command", "x",
+                              "--commit", "0", "--seconds", "60", "--note", "Decks of an older run."])
+    assert code == 0
+    text = capsys.readouterr().out
+    assert "Decks of an older run." in text and "in 1 minutes" in text
