@@ -187,16 +187,21 @@ def mismatch_report(rows, out, heading):
         figures = sorted({figure for _, figure in entries})
         table = []
         columns = {figure: [] for figure in figures}
+        failed = []
         for seed, path in samples:
             found = read_figures(path)
             line = [str(seed)]
             for figure in figures:
                 if figure not in found:
-                    raise ReportError(f"{path} prints no {figure}")
+                    line.append("no value")
+                    failed.append(seed)
+                    continue
                 value = parse_number(found[figure], path)
                 columns[figure].append(value)
                 line.append(f"{value:.4g}")
             table.append(line)
+        if any(len(columns[figure]) < 2 for figure in figures):
+            raise ReportError(f"{folder}: fewer than two samples print every figure")
         bound = {figure: row for row, figure in entries}
         mean = ["Mean"]
         sigma = ["Sigma"]
@@ -213,7 +218,12 @@ def mismatch_report(rows, out, heading):
             mean.append(f"{average:.4g}")
             sigma.append(f"{spread:.4g}")
             worst.append(f"{worst_value:.4g}")
-        lines += [f"``{bench}``, {len(samples)} samples (seed = sample number)", ""]
+        heading = f"``{bench}``, {len(samples)} samples (seed = sample number)"
+        if failed:
+            seeds = ", ".join(str(seed) for seed in sorted(set(failed)))
+            heading += (f". The runs of seeds {seeds} gave no value, so the mean, sigma and worst "
+                        f"are over the other {len(samples) - len(set(failed))}")
+        lines += [heading, ""]
         lines += list_table(["Seed"] + figures, table + [mean, sigma, worst])
         lines.append("")
     return lines

@@ -171,9 +171,19 @@ def test_mismatch_fails_on_a_missing_sample(tmp_path):
         sweep_report.mismatch_report(rows, str(tmp_path), "Mismatch")
 
 
-def test_mismatch_fails_on_a_sample_without_its_figure(tmp_path):
+def test_mismatch_names_a_sample_without_its_figure(tmp_path):
     sample_logs(tmp_path, [1.0, 2.0, 3.0])
     (tmp_path / "spec" / "offset" / "tt_sample_2" / "run.log").write_text("nothing\n")
+    rows, _ = sweep_report.load_config(str(configuration(tmp_path)))
+    text = "\n".join(sweep_report.mismatch_report(rows, str(tmp_path), "Mismatch"))
+    assert "seeds 2 gave no value" in text and "over the other 2" in text
+    assert "- 2\n" in text.split("Mean")[1]     # mean of 1 and 3
+
+
+def test_mismatch_fails_when_no_sample_prints_its_figure(tmp_path):
+    sample_logs(tmp_path, [1.0, 2.0, 3.0])
+    for seed in (1, 2):
+        (tmp_path / "spec" / "offset" / f"tt_sample_{seed}" / "run.log").write_text("nothing\n")
     rows, _ = sweep_report.load_config(str(configuration(tmp_path)))
     with pytest.raises(sweep_report.ReportError):
         sweep_report.mismatch_report(rows, str(tmp_path), "Mismatch")
