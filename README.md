@@ -134,3 +134,5 @@ means that everything that failed stands in `signoff/pending`.
   about 0.5 dB. The worst figure (ss_cold) has not been checked against a tighter setting.
 - Two planted faults are caught in CI: the sampling p-wells tied to VSS (caught by `overstress`) and
   the sampling p-well taps drawn onto the boost capacitors' p-wells (caught by `lvs`).
+- The recorded `make corners` run finds the noise row missed at ff and fs, 1.62 V, 105 C (212.8 and
+  211.5 uV), outside the five sign-off corners. It stands in `signoff/pending`.
