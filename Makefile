@@ -34,18 +34,33 @@ core-plot: doc/kea_hold_core.png
 doc/kea_hold_core.png: build/layout/kea_hold_core.gds layout/plot_core.py
 	$(PYTHON_EXE) layout/plot_core.py $< $@
 
+# CONTROLLER
+# The stock OpenROAD flow of kea_hold_ctrl writes its netlist of kit cells for the whole-circuit
+# benches. The logic benches run in Icarus and Verilator.
+CTRL_FLOW := rtl/kea_hold_ctrl.sv flow/config.mk flow/constraint.sdc flow/post_cts.tcl \
+  flow/tie_padding.tcl flow/write_cdl.tcl flow/write_netlist.py flow/run_flow.sh python/flow_figures.py
+
+.PHONY: flow logic
+flow: build/netlist/kea_hold_ctrl.spice
+
+build/netlist/kea_hold_ctrl.spice: $(CTRL_FLOW)
+	flow/run_flow.sh build/flow $@
+
+logic:
+	rtl/run_logic.sh build/logic
+
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FIN ?=
 
 .PHONY: typ test pytest signoff
-typ: netlist
+typ: netlist core flow
 	signoff sim signoff/kea_hold.toml tran --corner tt $(if $(FIN),--at fin=$(FIN))
 
 pytest:
 	python3 -m pytest -q python/tests
 
 # pending rows are printed whatever the verdict
-signoff: netlist core
+signoff: netlist core flow
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
@@ -65,7 +80,7 @@ JOBS ?= 8
 NOTE ?=
 
 .PHONY: corners mc
-corners: netlist core
+corners: netlist core flow
 	@mkdir -p build; start=$$(date +%s); \
 	signoff sim sweep/corners.toml $(SWEEP_BENCHES) --corner $(CORNERS) -j $(JOBS) --out build/corners \
 	  > build/corners.log 2>&1; \
@@ -73,10 +88,46 @@ corners: netlist core
 	  --corners $(CORNERS) --command "make corners" --commit $(COMMIT) --note "$(NOTE)" \
 	  --seconds $$(( $$(date +%s) - start )) > build/corners.rst && mv build/corners.rst doc/corners.rst
 
-mc: netlist core
+mc: netlist core flow
 	@mkdir -p build; start=$$(date +%s); \
 	signoff sim sweep/mismatch.toml tran step offset --corner tt -j $(JOBS) --out build/mismatch \
 	  > build/mismatch.log 2>&1; \
 	python3 python/sweep_report.py mismatch --out build/mismatch --config sweep/mismatch.toml \
 	  --command "make mc" --commit $(COMMIT) --note "$(NOTE)" \
 	  --seconds $$(( $$(date +%s) - start )) > build/mismatch.rst && mv build/mismatch.rst doc/mismatch.rst
+
+# MODEL
+# The model bench at tt, the transistors at three odd bins, then the model over every odd bin
+# from 0.55 MHz to 4.92 MHz. signoff sim exits 1 on a missed row as well as on a failed run, so
+# its status is only printed; the sweep fails on a missing parameter file or transistor figure.
+MODEL_BINS := 1.171875e6,2.421875e6,4.921875e6
+
+.PHONY: model
+model: netlist core flow
+	@mkdir -p build/model
+	@signoff sim signoff/kea_hold.toml model --corner tt --out build/model/bench > build/model/bench.log 2>&1 & \
+	bench=$$!; \
+	signoff sim signoff/kea_hold.toml tran --corner tt --at fin=$(MODEL_BINS) -j 3 --out build/model/tran \
+	  > build/model/tran.log 2>&1 || echo "signoff sim of tran reported a failed run or a missed row"; \
+	wait $$bench || echo "signoff sim of the model bench reported a failed run or a missed row"; \
+	tail -n 4 build/model/bench.log build/model/tran.log
+	python3 python/model_bench.py sweep --params build/model/bench/spec/model/tt/params.txt \
+	  --transistors build/model/tran/spec/values.csv --out build/model/sfdr_sweep.csv \
+	  --note "commit $(COMMIT), corner tt, signoff sim of the model and tran benches"
+
+# DATASHEET
+# The table comes from the record of one whole signoff run in doc/runs, the plots from a fresh run
+# of tran, step and loop at tt (about 15 minutes, tran on one core). signoff sim also exits 1 on a
+# missed row, so its status is only printed: the plots need every waveform and check it against
+# the figures that the benches printed.
+DATASHEET_SIM := signoff sim signoff/kea_hold.toml tran step loop --corner tt
+
+.PHONY: datasheet
+datasheet: netlist core flow
+	@mkdir -p build
+	@$(DATASHEET_SIM) -j 3 --out build/datasheet > build/datasheet.log 2>&1 || \
+	  { tail -n 12 build/datasheet.log; echo "signoff sim reported a failed run or a missed row"; }
+	python3 python/datasheet_plots.py --run build/datasheet --command "$(DATASHEET_SIM)" \
+	  --commit $(COMMIT) --sweep doc/runs/sfdr_sweep.csv --out doc
+	python3 python/datasheet.py --plot-command "$(DATASHEET_SIM)" --plot-commit $(COMMIT) \
+	  --out doc/datasheet.md

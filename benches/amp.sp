@@ -88,6 +88,12 @@ foreach level 0 0.6 -0.6
   if $level = 0
     set mid = $&gain
   end
+  if $level = 0.6
+    set up = $&gain
+  end
+  if $level = -0.6
+    set down = $&gain
+  end
   if gain < $worst
     set worst = $&gain
   end
@@ -97,8 +103,14 @@ let gain_db_mid = $mid
 let tail_vsd_v = $tailv
 print tail_vsd_v
 let gain_db_peak = $worst
+let gain_db_up = $up
+let gain_db_down = $down
+let held_level_v = 0.6
 print gain_db_mid
 print gain_db_peak
+print gain_db_up
+print gain_db_down
+print held_level_v
 * batch mode would run the analysis again after this block
 quit
 .endc

@@ -45,6 +45,7 @@ let settle_error_pct = 100*abs(early-final)/0.6
 let held_v = final
 print settle_error_pct
 print held_v
+wrdata step.txt v(outp)-v(outn) v(clk)
 
 * small step, same sampling edges
 alterparam vdiff=0.02

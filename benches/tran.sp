@@ -5,12 +5,14 @@ kea-hold tran: held output spectrum at 10 MS/s on a coherent 128-sample record
 .param fbin={2*floor(fin*npoints/fsample/2)+1}
 .param fsig={fbin*fsample/npoints}
 .param amp=0.3
-.param tstop={(skip+npoints+0.5)*100n+50n}
+* A record can be run in pieces: cycles periods each, the input advanced by phase degrees.
+.param cycles={npoints} phase=0
+.param tstop={(skip+cycles+0.5)*100n+50n}
 .include benches/harness.sp
 
 * INPUT
-vinp srcp 0 sin({vcm} {amp} {fsig})
-vinn srcn 0 sin({vcm} {-amp} {fsig})
+vinp srcp 0 sin({vcm} {amp} {fsig} 0 0 {phase})
+vinn srcn 0 sin({vcm} {-amp} {fsig} 0 0 {phase})
 
 * CLOCK, HIGH MEANS HOLD
 vclk clksrc 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
@@ -33,8 +35,9 @@ alterparam cmcstart=$cmcv
 reset
 run
 * supply power over the 128 recorded periods
-meas tran supply_a avg i(vdd) from=450n to=13.25u
-meas tran supply_v avg v(vdd) from=450n to=13.25u
+let tend = time[length(time)-1]-50n
+meas tran supply_a avg i(vdd) from=450n to=$&tend
+meas tran supply_v avg v(vdd) from=450n to=$&tend
 let power_mw = -supply_a*supply_v*1e3
 print power_mw
 wrdata tran.txt v(inp)-v(inn) v(outp)-v(outn) v(clk) v(xdut.xopen.ph1e)

@@ -78,14 +78,18 @@ at which the sign-off runs it.
      - Held in track, the boost capacitor is never recharged, and a track request taken at the
        sampling edge moves the sampling instant.
      - Medium
-     - The clock generator accepts TRK only while CLK is low. The gate drive droop is measured.
-     - ``track`` raises TRK while CLK is low and prints ``gate_drive_start_v`` and
-       ``gate_drive_end_v``.
+     - The clock generator accepts TRK only while CLK is low, and the controller moves TRK on the
+       falling edge of CLK. The gate drive droop is measured.
+     - ``track`` raises TEST_TRACK, which the controller passes on as TRK, and prints
+       ``gate_drive_start_v`` and ``gate_drive_end_v``; ``logic``: ``failures`` (the bench fails
+       any change of TRK or READY while CLK is high).
    * - L4
      - READY after a fixed count was not tied to the measured start-up.
      - Medium
-     - Not built yet: the controller and its count come with the logic.
-     - ``startup``: ``settle_us``; the controller's bench (pending).
+     - READY rises 16 cycles after reset is released, four times the worst start-up of 4 cycles
+       (0.395 us at ss_cold).
+     - ``startup``: ``settle_us``, ``ready_us`` and ``ready_margin_us`` (READY time less settle
+       time) at every corner with the routed controller; ``logic``: ``failures``.
    * - C1
      - Nfets that share the sampling p-well while their source is pulled to ground at turn-off
        forward-bias the junction from the well to that source.
@@ -99,9 +103,10 @@ at which the sign-off runs it.
      - After a long forced track the common-mode feedback needs about twenty cycles, but READY
        returned after two.
      - Medium
-     - Not built yet: the controller asserts PRESET when TEST_TRACK ends and runs the full
-       start-up count.
-     - Pending with the controller.
+     - When TEST_TRACK ends, READY stays low and the full start-up count runs again. A preset of
+       the outputs is left for later, outside the specification.
+     - ``logic``: ``failures`` (READY low for exactly the count after every forced track) and the
+       planted logic fault that drops the re-arm.
    * - C3
      - Only the two sampling p-wells had the junction diode to the deep n-well.
      - Medium

@@ -98,3 +98,18 @@ def read_wrdata(path, columns):
     if np.any(np.diff(time) < 0):
         raise RecordError(f"{path}: time does not increase")
     return time, [data[:, 2 * index + 1] for index in range(columns)]
+
+
+def snr_db(record, points, tone=None, harmonics=5):
+    """Fundamental over every other bin except DC and harmonics 2 to harmonics, by power."""
+    record = check_record(record, points)
+    power = np.abs(np.fft.rfft(record)) ** 2
+    power[1:] *= 2
+    if points % 2 == 0:
+        power[-1] /= 2
+    tone = fundamental_bin(np.sqrt(power)) if tone is None else tone
+    excluded = {0, tone} | {folded_bin(order * tone, points) for order in range(2, harmonics + 1)}
+    rest = np.delete(power, sorted(excluded))
+    if rest.sum() <= 0:
+        raise RecordError("record has no noise at all")
+    return 10 * np.log10(power[tone] / rest.sum())

@@ -1,0 +1,67 @@
+Controller
+==========
+
+``rtl/kea_hold_ctrl.sv`` sits between the pins and ``clkgen``. It turns TEST_TRACK into the TRK
+that forces track, and it raises READY once the circuit has started. It is synthesised and routed
+to sky130_fd_sc_hd by the stock OpenROAD flow (``flow/run_flow.sh``), and its routed netlist of
+kit cells is simulated at transistor level in the ``tran``, ``track`` and ``startup`` benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - in
+     - Sampling clock, high for hold
+   * - RST_N
+     - in
+     - Asynchronous reset, active low, released through two flops
+   * - TEST_TRACK
+     - in
+     - Forces track while high, asynchronous, synchronised by two flops
+   * - TRK
+     - out, to ``clkgen``
+     - Forced track
+   * - READY
+     - out
+     - High once the start-up count has run with TRK low
+
+We move TRK and READY on the falling edge of CLK, so that neither changes in a hold phase and
+``clkgen``, which takes TRK only while CLK is low, sees it half a period early. The count advances on
+each rising edge with TRK low and is cleared by reset and by TRK. READY rises after 16 cycles, four
+times the worst start-up that ``startup`` measures (0.395 us, four cycles, at ss_cold). When
+TEST_TRACK ends, READY therefore stays low until the full count has run again. The design holds 11
+flops.
+
+Verification
+------------
+
+- ``rtl/tb/kea_hold_ctrl_tb.sv`` drives the controller and the real-number model together in Icarus
+  and Verilator (``rtl/run_logic.sh``). It checks TRK and READY cycle by cycle against a reference,
+  that neither moves while CLK is high, that READY stays low for exactly the count after reset and
+  after every forced track, and the held output of the model while READY is high. TEST_TRACK edges
+  fall on, and 1 ps either side of, both clock edges. It prints ``failures``.
+- ``rtl/tb/kea_hold_ctrl_reset_tb.sv`` starts from unknown inputs with the clock running and prints
+  ``unknown_outputs`` after reset, in Icarus.
+- The planted fault ``ctrl_ready_not_rearmed`` leaves the count uncleared by TRK, so that READY
+  returns at once after a forced track. The logic bench fails on it.
+
+Flow
+----
+
+``flow/run_flow.sh`` runs the ORFS sky130hd platform on a 60 by 60 um die with the slow
+(ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C) Liberty corners, the nearest that the kit holds to
+the specification's 1.62 V, 105 C and 1.98 V, 0 C. The SDC clocks CLK at 100 ns, bounds the
+asynchronous inputs at 10 ns and derates every cell and net by 5 % both ways. The script prints
+``setup_slack_ns``, ``hold_slack_ns`` (the worst over both corners) and ``violations`` (routing
+DRC and antenna). A run while designing read 9.39 ns of setup slack (set by the 10 ns bound on the
+asynchronous inputs) and 0.10 ns of hold slack at the fast corner, with no violation, in 141 s of
+wall time.
+
+The routed netlist holds 37 logic cells (548 transistors) and 30 well taps. ``flow/write_netlist.py``
+wraps it as ``kea_hold_ctrl VDD VSS CLK RST_N TEST_TRACK TRK READY`` and copies in the kit cells it
+uses. The kit's cell netlists give no junction areas, so the script adds the same estimate that the
+xschem symbols use (0.29 um of diffusion beside each gate). Wire loads of the routing are not
+extracted.

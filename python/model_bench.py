@@ -1,0 +1,304 @@
+import argparse
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+import coherent_fft as fft
+import hold_figures
+import model_params as params
+import model_record
+import spice_deck
+
+MODEL_SOURCES = ("model/kea_hold_model.sv", "model/kea_hold_model_tb.sv")
+TOP = "kea_hold_model_tb"
+
+# Block simulations, longest first. Each is a deck of the project run on this corner's netlist.
+DECKS = {
+    "switch_drive": "model/decks/switch_drive.sp",
+    "settle": "model/decks/settle.sp",
+    "noise": "benches/noise.sp",
+    "amp": "benches/amp.sp",
+    "offset": "benches/offset.sp",
+}
+
+# TRANSISTORS
+# The tran record in two pieces of 64 periods each, run side by side, at full and at half scale.
+# The second piece starts 6.4 us in, where the input has turned by 31.5 periods. reltol 1e-6 is
+# the setting at which the tt figure converges (see the note on the transistors' SFDR), and the
+# controller is left out, with TRK held low as it holds it, because it would double the run time.
+PIECES = 2
+PIECE_PHASE = 180.0
+SCALES = {"full": 0.3, "half": 0.15}
+TRAN_EDITS = {
+    ".options reltol=1e-5": ".options reltol=1e-6 vntol=1e-9",
+}
+
+
+def transistor_runs():
+    runs = {}
+    for scale, amplitude in SCALES.items():
+        for piece in range(PIECES):
+            name = f"tran_{scale}_{piece}"
+            overrides = {"amp": amplitude, "cycles": 128 // PIECES, "phase": piece * PIECE_PHASE}
+            edits = dict(TRAN_EDITS)
+            edits["wrdata tran.txt"] = f"wrdata {name}.txt"
+            runs[name] = ("benches/tran.sp", overrides, edits)
+    return runs
+
+
+# A circuit's spur of order 3 or more falls by at least 12 dB at half scale, the solver's rises.
+SCALING_DROP_DB = 9.0
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def set_params(text, values):
+    """Deck text with the named .param defaults replaced."""
+    lines = []
+    for line in text.splitlines():
+        if line.lower().startswith(".param"):
+            for name, value in values.items():
+                line = re.sub(rf"\b{name}=\S+", f"{name}={value:.9g}", line)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(name, deck, env, overrides=None, replacements=None):
+    folder = env["SIGNOFF_DIR"]
+    text = spice_deck.compose(deck, os.getcwd(), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+    if overrides:
+        text = set_params(text, overrides)
+    for old, new in (replacements or {}).items():
+        if old not in text:
+            raise BenchError(f"{deck} holds no {old!r}")
+        text = text.replace(old, new)
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    log = os.path.join(folder, f"{name}.log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {name} (exit {result.returncode}), see {log}")
+    with open(log) as handle:
+        text = handle.read()
+    if re.search(r"^\s*(Error|\*\*\* ERROR)", text, re.MULTILINE | re.IGNORECASE):
+        raise BenchError(f"ngspice reported an error on {name}, see {log}")
+    return text
+
+
+def run(command, folder, log):
+    with open(os.path.join(folder, log), "w") as handle:
+        result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise BenchError(f"{command[0]} failed (exit {result.returncode}), see {log}")
+    with open(os.path.join(folder, log)) as handle:
+        return handle.read()
+
+
+# MODEL IN BOTH SIMULATORS
+
+def build_models(folder, root):
+    sources = [os.path.join(root, source) for source in MODEL_SOURCES]
+    run(["iverilog", "-g2012", "-o", "model_icarus.vvp", "-s", TOP] + sources, folder,
+        "icarus_build.log")
+    run(["verilator", "--binary", "--timing", "-O2", "-Wno-fatal", "--top-module", TOP,
+         "-Mdir", "verilator", "-o", "model_verilator"] + sources, folder, "verilator_build.log")
+    return {"icarus": ["vvp", "-n", "model_icarus.vvp"],
+            "verilator": [os.path.join("verilator", "model_verilator")]}
+
+
+def run_model(command, folder, log, arguments):
+    text = run(command + arguments, folder, log)
+    return model_record.figures(*model_record.parse_record(text))
+
+
+# PARAMETERS FROM THE BLOCK SIMULATIONS
+
+def parameters(folder, logs, env):
+    vcm = float(env["SIGNOFF_VDD"]) / 2
+    with open(env["SIGNOFF_NETLIST"]) as handle:
+        geometry = params.core_geometry(handle.read())
+
+    vgs, share, curvature = params.gate_drive(*params.drive_points(logs["switch_drive"]), vcm)
+    moved = params.drive_points(logs["switch_drive"], "moved_", "moves")
+    share_track = params.track_share(*moved, vcm, vgs)
+    switch = {"vgs": vgs, "share": share, "curvature": curvature, "share_track": share_track}
+
+    device_log = run_deck("device", "model/decks/device.sp", env, {
+        "width": geometry["width"], "length": geometry["length"], "fingers": geometry["fingers"],
+        "vgs": vgs, "vq": vcm, "boost_w": geometry["boost_w"], "boost_l": geometry["boost_l"],
+        "sample_w": geometry["sample_w"], "sample_l": geometry["sample_l"]})
+    device = params.read_figures(device_log, ("r0_ohm", "vth_q", "cboost_f", "csample_f"),
+                                 "device log")
+    device["v1"], device["v2"] = params.threshold_slopes(*params.sweep_points(device_log), vcm)
+
+    time, (difference, clock, phase2) = fft.read_wrdata(os.path.join(folder, "settle.txt"), 3)
+    settle = params.settling(time, difference, clock, phase2)
+
+    amp = params.read_figures(logs["amp"], ("gain_db_mid", "gain_db_up", "gain_db_down",
+                                            "held_level_v"), "amp log")
+    amp["level"] = amp["held_level_v"]
+    noise = params.read_figures(logs["noise"], ("beta", "vn_track_uv", "vn_hold_uv"), "noise log")
+    offset = params.read_figures(logs["offset"], ("offset_mv",), "offset log")["offset_mv"]
+    values = params.model_parameters(geometry, device, switch, settle, amp, noise, offset, vcm)
+    return values, {"vgs": vgs, "share": share, "share_track": share_track,
+                    "tau_ns": settle["tau"] * 1e9,
+                    "switch_width_um": geometry["width"]}
+
+
+def bench(args):
+    env = dict(os.environ)
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        if not env.get(name):
+            raise BenchError(f"{name} is not set; the model bench runs under signoff")
+    folder = env["SIGNOFF_DIR"]
+    root = os.getcwd()
+
+    runs = transistor_runs()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        pieces = [pool.submit(run_deck, name, deck, env, overrides, edits)
+                  for name, (deck, overrides, edits) in runs.items()]
+        futures = {name: pool.submit(run_deck, name, deck, env) for name, deck in DECKS.items()}
+        models = pool.submit(build_models, folder, root)
+        logs = {name: future.result() for name, future in futures.items()}
+        commands = models.result()
+        for piece in pieces:
+            piece.result()
+
+    values, extra = parameters(folder, logs, env)
+    with open(os.path.join(folder, "params.txt"), "w") as handle:
+        handle.write(params.write_parameters(values))
+    arguments = params.plusargs(values) + [f"+fin={args.fin}", f"+amplitude={args.amplitude}"]
+
+    results = {}
+    for simulator, command in commands.items():
+        results[simulator] = run_model(command, folder, f"model_{simulator}.log",
+                                       arguments + ["+noise_on=0"])
+    noisy = run_model(commands["icarus"], folder, "model_noise.log",
+                      arguments + ["+noise_on=1", f"+seed={args.seed}"])
+
+    records = {}
+    for scale in SCALES:
+        parts = [hold_figures.held_record(os.path.join(folder, f"tran_{scale}_{piece}.txt"), 4,
+                                          128 // PIECES, 45e-9)[1] for piece in range(PIECES)]
+        records[scale] = np.concatenate(parts)
+    transistor = fft.sfdr_db(records["full"], 128)
+    order, full_dbc, half_dbc = model_record.spur_scaling(records["full"], records["half"], 128)
+
+    for name, value in values.items():
+        print(f"param_{name} = {value:.6g}")
+    for name, value in extra.items():
+        print(f"{name} = {value:.6g}")
+    for simulator, figures in results.items():
+        print(f"sfdr_{simulator}_db = {figures['sfdr_db']:.4f}")
+        print(f"hd3_{simulator}_dbc = {figures['hd3_dbc']:.4f}")
+    print(f"model_gain = {results['icarus']['gain']:.6f}")
+    print(f"model_snr_db = {noisy['snr_db']:.3f}")
+    print(f"transistor_sfdr_db = {transistor:.4f}")
+    print(f"transistor_spur_order = {order or 0}")
+    print(f"transistor_spur_drop_db = {full_dbc - half_dbc:.3f}")
+
+    # Compared only where the transistors' largest spur is a distortion of the circuit.
+    if order is None or order < 3 or full_dbc - half_dbc < SCALING_DROP_DB:
+        print("model bench: the transistors' largest spur does not fall with the input as a "
+              "distortion must, so it is the solver's and the model is not compared with it")
+        return 0
+    error = max(abs(figures["sfdr_db"] - transistor) for figures in results.values())
+    print(f"sfdr_error_db = {error:.4f}")
+    return 0
+
+
+# SFDR AGAINST FREQUENCY
+
+def transistor_points(values_csv, row="sfdr"):
+    """SFDR of the transistors at each fin of a signoff values.csv made with --at fin=..."""
+    points = {}
+    with open(values_csv) as handle:
+        lines = handle.read().splitlines()
+    if not lines or not lines[0].startswith("row,where,value"):
+        raise BenchError(f"{values_csv} is not a signoff values table")
+    for line in lines[1:]:
+        fields = line.split(",")
+        if len(fields) < 3 or fields[0] != row:
+            continue
+        match = re.search(r"fin=(\S+)", fields[1])
+        if not match:
+            raise BenchError(f"{values_csv}: row {row} without a fin: {line}")
+        try:
+            points[float(match.group(1))] = float(fields[2])
+        except ValueError:
+            raise BenchError(f"{values_csv}: no value in {line}") from None
+    if not points:
+        raise BenchError(f"{values_csv} holds no {row} row")
+    return points
+
+
+def sweep(args):
+    root = os.getcwd()
+    folder = os.path.abspath(args.folder)
+    os.makedirs(folder, exist_ok=True)
+    with open(args.params) as handle:
+        values = params.read_parameters(handle.read(), args.params)
+    commands = build_models(folder, root)
+    measured = transistor_points(args.transistors) if args.transistors else {}
+
+    rows = []
+    for index in range(args.first_bin, 64, 2):
+        fin = index * 10e6 / 128
+        arguments = params.plusargs(values) + [f"+fin={fin}", f"+amplitude={args.amplitude}",
+                                               "+noise_on=0"]
+        sfdr = {simulator: run_model(command, folder, f"sweep_{simulator}_{index}.log",
+                                     arguments)["sfdr_db"]
+                for simulator, command in commands.items()}
+        transistor = next((value for key, value in measured.items()
+                           if abs(key - fin) < 1.0), None)
+        rows.append((fin, sfdr["icarus"], sfdr["verilator"], transistor))
+    unmatched = [fin for fin in measured if not any(abs(fin - row[0]) < 1.0 for row in rows)]
+    if unmatched:
+        raise BenchError(f"transistor points off the odd bins: {unmatched}")
+
+    with open(args.out, "w") as handle:
+        handle.write(f"# Made by make model: the model in Icarus and Verilator with the "
+                     f"parameters of {args.params}; transistors from {args.transistors or 'none'}\n")
+        for note in args.note:
+            handle.write(f"# {note}\n")
+        handle.write("fin_hz,model_icarus_db,model_verilator_db,transistor_db\n")
+        for fin, icarus, verilator, transistor in rows:
+            measured_text = "" if transistor is None else f"{transistor:.4f}"
+            handle.write(f"{fin:.6f},{icarus:.4f},{verilator:.4f},{measured_text}\n")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="model parameters from block simulations, "
+                                     "the model in Icarus and Verilator, and the transistors")
+    parser.add_argument("--fin", type=float, default=4.921875e6)
+    parser.add_argument("--amplitude", type=float, default=0.3)
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--jobs", type=int, default=5)
+    commands = parser.add_subparsers(dest="command")
+    swept = commands.add_parser("sweep", help="model SFDR over the odd bins of the record")
+    swept.add_argument("--params", required=True, help="params.txt of a model bench run")
+    swept.add_argument("--transistors", help="signoff values.csv of tran runs at several fin")
+    swept.add_argument("--folder", default="build/model/sweep")
+    swept.add_argument("--out", required=True)
+    swept.add_argument("--first-bin", type=int, default=7)
+    swept.add_argument("--note", action="append", default=[])
+    args = parser.parse_args(argv)
+    return sweep(args) if args.command == "sweep" else bench(args)
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, params.ParameterError, fft.RecordError, OSError, ValueError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
