@@ -1,11 +1,11 @@
 * Shared bench harness: supply, bias, VCM, source impedances, loads and the settled start.
-* A deck defines its own input (srcp, srcn), clock (clksrc) and TRK (trksrc) sources and
-* instantiates the circuit as xdut.
+* A deck defines its own input (srcp, srcn) and clock (clksrc) sources and instantiates the
+* circuit as xdut. kea_hold takes TEST_TRACK and RST_N, the open-loop wrappers TRK (trksrc).
 .include spice/kea_hold.spice
 
 .param vcm={vdd/2}
-* startup sets supplystart=0, tramp and settle=0 after this include
-.param supplystart={vdd} tramp=1u settle=1
+* startup sets supplystart=0, tramp, settle=0 and treset after this include
+.param supplystart={vdd} tramp=1u settle=1 treset=20n
 
 * SUPPLY AND BIAS
 vdd vdd 0 dc {supplystart} pwl(0 {supplystart} {tramp} {vdd})
@@ -19,6 +19,12 @@ rinp srcp inp 50
 rinn srcn inn 50
 rclk clksrc clk 50
 rtrk trksrc trk 50
+
+* CONTROLLER RESET
+* Released before the first CLK edge, or once the supply is up in startup. The decks of kea_hold
+* add TEST_TRACK (testsrc) through 50 ohm and the READY load.
+vrst rstsrc 0 dc 0 pwl(0 0 {treset} 0 {treset+0.2n} {vdd})
+rrst rstsrc rst_n 50
 
 * SAR DAC STAND-IN
 xloadp outp vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4

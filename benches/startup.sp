@@ -2,19 +2,21 @@ kea-hold startup: output common mode after a supply ramp with the clock running
 
 .param tstop=3u
 .include benches/harness.sp
-* power-up from zero, no settled start
-.param supplystart=0 tramp=1u settle=0
+* power-up from zero, no settled start, RST_N released 100 ns after the supply is up
+.param supplystart=0 tramp=1u settle=0 treset=1.1u
 
 * INPUTS AT VCM, RAMPED WITH THE SUPPLY
 vinp srcp 0 pwl(0 0 {tramp} {vcm})
 vinn srcn 0 pwl(0 0 {tramp} {vcm})
 
 vclk clksrc 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
-vtrk trksrc 0 0
+vtest testsrc 0 0
+rtest testsrc test_track 50
+cready ready 0 5f
 
-xdut vdd vss inp inn outp outn vcm ibias clk trk kea_hold
+xdut vdd vss inp inn outp outn vcm ibias clk rst_n test_track ready kea_hold
 
-.save v(outp) v(outn) v(vcm)
+.save v(outp) v(outn) v(vcm) v(ready) v(vdd)
 .tran 0.1n {tstop}
 
 .control
@@ -43,6 +45,16 @@ if last_bad = cycles-1
   echo "startup: the common mode had not settled when the run ended"
 else
   print settle_us
+end
+
+* READY from the supply reaching its value, and its lead over the settled common mode
+let half = v(vdd)[length(v(vdd))-1]/2
+meas tran ready_at when v(ready)=$&half rise=1
+let ready_us = (ready_at-1u)*1e6
+print ready_us
+if last_bad < cycles-1
+  let ready_margin_us = ready_us-settle_us
+  print ready_margin_us
 end
 * batch mode would run the analysis again after this block
 quit

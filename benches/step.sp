@@ -15,7 +15,7 @@ vclk clksrc 0 pwl(0 0 50n 0 50.2n {vdd} 100n {vdd} 100.2n 0 150n 0 150.2n {vdd} 
 + 450n 0 450.2n {vdd} {450n+tlong} {vdd})
 vtrk trksrc 0 0
 
-xdut vdd vss inp inn outp outn vcm ibias clk trk kea_hold
+xdut vdd vss inp inn outp outn outp outn vcm ibias clk trk kea_hold_break
 
 .save v(vdd) v(outp) v(outn) v(clk) v(xdut.xopen.ph2) v(xdut.xopen.vcmb)
 .options reltol=1e-5

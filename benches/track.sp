@@ -1,4 +1,4 @@
-kea-hold track: input-switch HD3 across the sampling capacitors, held in track by TRK
+kea-hold track: input-switch HD3 across the sampling capacitors, held in track by TEST_TRACK
 
 .param amp=0.3 fsig=4.921875e6
 .param tstart=600n tstop={600n+3/fsig+0.2n}
@@ -8,11 +8,13 @@ kea-hold track: input-switch HD3 across the sampling capacitors, held in track b
 vinp srcp 0 sin({vcm} {amp} {fsig})
 vinn srcn 0 sin({vcm} {-amp} {fsig})
 
-* FOUR NORMAL CYCLES, THEN TRK WHILE CLK IS LOW
+* TWO NORMAL CYCLES, THEN TEST_TRACK, WHICH THE CONTROLLER PASSES ON WHILE CLK IS LOW
 vclk clksrc 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
-vtrk trksrc 0 pwl(0 0 410n 0 410.5n {vdd})
+vtest testsrc 0 pwl(0 0 210n 0 210.5n {vdd})
+rtest testsrc test_track 50
+cready ready 0 5f
 
-xdut vdd vss inp inn outp outn vcm ibias clk trk kea_hold
+xdut vdd vss inp inn outp outn vcm ibias clk rst_n test_track ready kea_hold
 
 .save v(inp) v(xdut.xopen.topp) v(xdut.xopen.botp) v(xdut.xopen.topn) v(xdut.xopen.botn) v(xdut.xopen.xcore.xswp_g) v(xdut.xopen.vcmb)
 .options reltol=1e-4

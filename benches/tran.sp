@@ -16,9 +16,11 @@ vinn srcn 0 sin({vcm} {-amp} {fsig} 0 0 {phase})
 
 * CLOCK, HIGH MEANS HOLD
 vclk clksrc 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
-vtrk trksrc 0 0
+vtest testsrc 0 0
+rtest testsrc test_track 50
+cready ready 0 5f
 
-xdut vdd vss inp inn outp outn vcm ibias clk trk kea_hold
+xdut vdd vss inp inn outp outn vcm ibias clk rst_n test_track ready kea_hold
 
 .save v(vdd) v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.xopen.ph1e) i(vdd) v(xdut.xopen.vcmb)
 * At looser tolerances the solver's own error, mostly a third harmonic, sets the SFDR (see the

@@ -17,7 +17,9 @@ runs in Icarus and in Verilator, and ``model/kea_hold_model_tb.sv`` takes from i
    * - ``switch_sample``
      - Eq. 10 of the same paper: the sampling capacitor lags the input by Ron Cs dvin/dt
    * - ``amplifier_gain``, ``held_value``
-     - Flip-around hold with the amplifier's gain compressed over the swing, A(v) = A0 (1 - c v^2)
+     - Flip-around hold with the amplifier's gain compressed over the swing, A(v) = A0 (1 - c v^2).
+       c is set from the static transfer of the whole circuit, so it carries every nonlinearity
+       that a DC input shows, not only the amplifier's.
    * - ``settled``
      - Slew-limited first-order settling from the reset output, started at PH2
    * - ``gaussian``
@@ -79,8 +81,13 @@ in the same run. None is typed in.
      - ``model/decks/switch_drive.sp``: the whole circuit clocked with a DC input at seven levels,
        Vgs read at the end of the fourth track phase, then four moves of the input 10 ns into
        that track phase
-   * - ``gain0``, ``compression``
-     - ``benches/amp.sp``: the hold loop's gain at 0 and +-0.6 V held output
+   * - ``gain0``
+     - ``benches/amp.sp``: the hold loop's gain at zero held output
+   * - ``compression``
+     - ``model/decks/hold_transfer.sp``: the whole circuit clocked with a DC input at nine levels
+       from -0.6 to +0.6 V differential, the held output read 45 ns into the fourth hold. The
+       cubic term k3 of held = g1 v (1 + k3 v^2) gives c = -k3 A0 beta. The amplifier's own
+       compression from ``benches/amp.sp`` (gain at 0 and +-0.6 V) is printed beside it.
    * - ``beta``, ``noise_track``, ``noise_hold``
      - ``benches/noise.sp``
    * - ``f_unity``, ``slew``, ``settle_start``
@@ -96,14 +103,74 @@ The Python that turns the logs into parameters is ``python/model_params.py`` wit
 Comparison with the transistors
 -------------------------------
 
-The bench runs the ``tran`` deck twice, at full scale and at half scale. The transistors' SFDR is
-compared with the model's only where the largest spur of the full-scale record is a harmonic of
-order 3 or more and falls by at least 9 dB at half scale. A distortion of order k falls by
-6 (k - 1) dB, while the solver's own error, which does not scale with the input, rises by 6 dB
-(see the note on transient convergence). Where the check fails the bench prints no
-``sfdr_error_db``, so the ``model_agreement`` row fails rather than compare the model with the
-solver.
+The bench runs the ``tran`` deck at full and at half scale, each in two pieces of 64 periods that
+run side by side (the second piece starts with the input turned by 180 degrees, where the first
+piece ends). It runs them at reltol 1e-6 with vntol 1e-9, the setting at which the tt figure
+converges (114.61 dB against 114.79 dB at 1e-7, see the note on what limits the held SFDR), and
+without the controller, whose TRK it holds low as the controller does, because the controller's
+548 transistors would more than double the run time. The ``tran`` bench of the sign-off keeps the
+controller at every corner.
+
+The transistors' SFDR is compared with the model's only where the largest spur of the full-scale
+record is a harmonic of order 3 or more and falls by at least 9 dB at half scale. A distortion of
+order k falls by 6 (k - 1) dB, while the solver's own error, which does not scale with the input,
+rises by 6 dB (see the note on transient convergence). Where the check fails the bench prints no
+``sfdr_error_db``, so that the ``model_agreement`` row fails rather than compare the model with
+the solver. At the bench's first setting (reltol 1e-5 in one piece) the check failed at tt: the
+third harmonic fell only 5.3 dB at half scale.
+
+Result at tt
+------------
+
+The row is not met. In the bench's run on the committed circuit (see the README for the run) the
+model reads 108.9 dB in Icarus and Verilator alike, and the transistors 114.6 dB, whose third
+harmonic falls by 9.6 dB at half scale, so the difference is 5.7 dB against the 3 dB of the
+``model_agreement`` row.
+
+The note on what limits the held SFDR splits the transistors' HD3 at tt into a part in quadrature
+with the signal (-116.5 dBc at 4.92 MHz, falling about 10 dB at 1.17 MHz) and a compressive part
+of about -119 dBc that does not change with frequency. The model carries both:
+
+- The compressive part comes from the static transfer of the whole circuit, whose cubic gives
+  -116.7 dBc at full scale. The amplifier's own gain compression (``amp``) accounts for only about
+  -128 dBc of it.
+- The quadrature part is the switch term. With the gate-drive curvature read in normal operation
+  it gives -111.6 dBc, about 5 dB above what the transistors show. This is where the model is
+  wrong, and we have not found why. The curvature is read with the input held at one level for
+  four cycles, so that the previous hold holds the same value. At 4.92 MHz each sample follows
+  one of nearly opposite sign, and the top plate starts every track phase from there; a
+  dependence of the gate drive on the previous sample is the next thing to measure.
+
+Attempts
+--------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model
+     - Model (dB)
+     - Transistors (dB)
+     - Difference (dB)
+   * - Switch drive from a forced-track run (share 0.017), time constant fitted across the
+       overshoot (3.9 ns), compression from ``amp``
+     - 94.6
+     - 112.1 (reltol 1e-5)
+     - 17.5
+   * - Switch drive at the end of track in normal operation, with its curvature, time constant
+       after the overshoot (2.27 ns), compression from ``amp``
+     - 111.9
+     - 114.7 (reltol 1e-6, two pieces)
+     - 2.7
+   * - As above, compression from the static transfer of the whole circuit, VCMB replica resized
+     - 108.9
+     - 114.6 (reltol 1e-6, two pieces)
+     - 5.7
+
+The second model met the row, but only because it left out the compressive part while it
+overstates the switch term, and the two errors cancelled at 4.92 MHz. We keep the third, which
+carries both parts as measured, and the row stands in the pending list with its figure.
 
 ``make model`` runs the bench at tt, the ``tran`` bench at three odd bins (1.17, 2.42 and
 4.92 MHz), and the model alone at every odd bin from 0.55 MHz to 4.92 MHz, into
-``build/model/sfdr_sweep.csv``.
+``build/model/sfdr_sweep.csv``. Its transistor points come from the ``tran`` bench as CI runs it,
+at reltol 1e-5, which reads about 2.6 dB low at tt.

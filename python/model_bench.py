@@ -18,6 +18,7 @@ TOP = "kea_hold_model_tb"
 
 # Block simulations, longest first. Each is a deck of the project run on this corner's netlist.
 DECKS = {
+    "hold_transfer": "model/decks/hold_transfer.sp",
     "switch_drive": "model/decks/switch_drive.sp",
     "settle": "model/decks/settle.sp",
     "noise": "benches/noise.sp",
@@ -35,6 +36,9 @@ PIECE_PHASE = 180.0
 SCALES = {"full": 0.3, "half": 0.15}
 TRAN_EDITS = {
     ".options reltol=1e-5": ".options reltol=1e-6 vntol=1e-9",
+    "vtest testsrc 0 0\nrtest testsrc test_track 50\ncready ready 0 5f": "vtrk trksrc 0 0",
+    "xdut vdd vss inp inn outp outn vcm ibias clk rst_n test_track ready kea_hold":
+        "xdut vdd vss inp inn outp outn outp outn vcm ibias clk trk kea_hold_break",
 }
 
 
@@ -148,8 +152,14 @@ def parameters(folder, logs, env):
     amp["level"] = amp["held_level_v"]
     noise = params.read_figures(logs["noise"], ("beta", "vn_track_uv", "vn_hold_uv"), "noise log")
     offset = params.read_figures(logs["offset"], ("offset_mv",), "offset log")["offset_mv"]
-    values = params.model_parameters(geometry, device, switch, settle, amp, noise, offset, vcm)
-    return values, {"vgs": vgs, "share": share, "share_track": share_track,
+    transfer_gain, cubic = params.static_transfer(*params.transfer_points(logs["hold_transfer"]))
+    amp_loss = params.compression(amp["gain_db_mid"], amp["gain_db_up"], amp["gain_db_down"],
+                                  amp["level"])[1]
+    values = params.model_parameters(geometry, device, switch, settle, amp, noise, offset, vcm,
+                                     cubic)
+    return values, {"hold_transfer_gain": transfer_gain, "hold_transfer_cubic": cubic,
+                    "amp_compression": amp_loss, "vgs": vgs, "share": share,
+                    "share_track": share_track,
                     "tau_ns": settle["tau"] * 1e9,
                     "switch_width_um": geometry["width"]}
 

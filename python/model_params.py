@@ -260,19 +260,49 @@ def settling(time, difference, clock, phase2, final_after=800e-9):
     return {"slew": slew, "tau": -1 / slope, "settle_start": (start - edge) * 1e9, "final": final}
 
 
+# HOLD TRANSFER
+
+def static_transfer(inputs, held):
+    """Gain and cubic term of the held output against a DC input, held = g1 v (1 + k3 v^2) + ...
+
+    Returns (g1, k3). At DC the switch adds nothing, so k3 is every frequency-independent
+    nonlinearity of sampling and hold together.
+    """
+    inputs = np.asarray(inputs, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if inputs.shape != held.shape or inputs.size < 7:
+        raise ParameterError("the hold transfer needs at least seven levels")
+    if inputs.min() > -0.4 or inputs.max() < 0.4:
+        raise ParameterError("the hold transfer does not span +-0.4 V")
+    coefficients = np.polynomial.polynomial.polyfit(inputs, held, 4)
+    return float(coefficients[1]), float(coefficients[3] / coefficients[1])
+
+
+def transfer_points(text, source="hold transfer log"):
+    count = int(read_figures(text, ("levels",), source)["levels"])
+    names = [f"{kind}_{index}" for index in range(count) for kind in ("input", "held")]
+    values = read_figures(text, names, source)
+    return (np.array([values[f"input_{index}"] for index in range(count)]),
+            np.array([values[f"held_{index}"] for index in range(count)]))
+
+
 # PARAMETER FILE
 
-def model_parameters(geometry, device, switch, settle, amp, noise, offset, vcm):
-    """The model's parameters from the block simulations, in SI units (ns for settle_start)."""
+def model_parameters(geometry, device, switch, settle, amp, noise, offset, vcm, cubic):
+    """The model's parameters from the block simulations, in SI units (ns for settle_start).
+
+    The compression is the one that gives the hold transfer's cubic term, so that it carries the
+    static nonlinearity of the whole loop and not only the amplifier's small-signal gain.
+    """
     share = switch["share"]
     if not 0 <= share < 1:
         raise ParameterError(f"charge-sharing coefficient {share} is outside [0, 1)")
     cboost = device["cboost_f"]
-    gain0, loss = compression(amp["gain_db_mid"], amp["gain_db_up"], amp["gain_db_down"],
-                              amp["level"])
+    gain0 = 10 ** (amp["gain_db_mid"] / 20)
     beta = noise["beta"]
     if not 0 < beta <= 1:
         raise ParameterError(f"feedback factor {beta} is outside (0, 1]")
+    loss = -cubic * gain0 * beta
     return {
         "vcm": vcm,
         "sample_cap": device["csample_f"],

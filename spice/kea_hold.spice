@@ -3,8 +3,10 @@
 .include spice/flipsw.spice
 .include spice/pw2dn.spice
 
-.subckt kea_hold VDD VSS INP INN OUTP OUTN VCM IBIAS CLK TRK
-xopen VDD VSS INP INN OUTP OUTN OUTP OUTN VCM IBIAS CLK TRK kea_hold_open
+* The controller is the routed netlist of kit cells that the flow writes.
+.subckt kea_hold VDD VSS INP INN OUTP OUTN VCM IBIAS CLK RST_N TEST_TRACK READY
+xctrl VDD VSS CLK RST_N TEST_TRACK trk READY kea_hold_ctrl
+xopen VDD VSS INP INN OUTP OUTN OUTP OUTN VCM IBIAS CLK trk kea_hold_open
 .ends kea_hold
 
 * The hold loop is brought out between the amplifier outputs (AMPP, AMPN) and the nets they drive

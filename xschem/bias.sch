@@ -116,12 +116,12 @@ C {lab_pin.sym} 20 570 0 1 {name=l74 lab=VCMB}
 C {lab_pin.sym} 20 630 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 20 600 0 1 {name=l76 lab=VSS}
 T {output driver replica at the first-stage CM} 40 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 600 0 0 {name=M22 L=0.5 W=18.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 320 600 0 0 {name=M22 L=0.5 W=17.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 300 600 0 0 {name=l77 lab=VCMB}
 C {lab_pin.sym} 340 570 0 1 {name=l78 lab=VDD}
 C {lab_pin.sym} 340 630 0 1 {name=l79 lab=VCMB}
 C {lab_pin.sym} 340 600 0 1 {name=l80 lab=VDD}
-T {output source replica, so VCMB is the gate voltage the output stage needs} 360 640 0 0 0.2 0.2 {}
+T {output source replica, so VCMB is the gate voltage the output stage needs. 17.0 um, not 18.2, because its drain sits at VCMB and not at VCM: the CMFB copies any gap onto the output common mode.} 360 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 600 0 0 {name=M18 L=1 W=12.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 600 0 0 {name=l81 lab=PBIAS}
 C {lab_pin.sym} 660 570 0 1 {name=l82 lab=VDD}

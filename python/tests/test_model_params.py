@@ -126,11 +126,12 @@ def test_cgg_from_share():
         {}, {"cboost_f": 1.5e-12, "csample_f": 1e-12, "r0_ohm": 80, "vth_q": 0.7, "v1": 0, "v2": 0},
         {"vgs": 1.6, "share": 0.0625, "curvature": 0.004, "share_track": 0.0625 / 2}, {"tau": 4e-9, "slew": 1e9, "settle_start": 1.5},
         {"gain_db_mid": 100, "gain_db_up": 99, "gain_db_down": 99, "level": 0.6},
-        {"beta": 0.5, "vn_track_uv": 100, "vn_hold_uv": 50}, 0.1, 0.9)
+        {"beta": 0.5, "vn_track_uv": 100, "vn_hold_uv": 50}, 0.1, 0.9, -2e-5)
     assert values["cgg"] == pytest.approx(0.1e-12)
     assert values["vq"] == pytest.approx(0.9)
     assert values["f_unity"] == pytest.approx(1 / (2 * math.pi * 0.5 * 4e-9))
     assert values["offset"] == pytest.approx(1e-4) and values["noise_hold"] == pytest.approx(5e-5)
+    assert values["compression"] == pytest.approx(2e-5 * 1e5 * 0.5)
 
 
 def test_settling_tail_after_an_overshoot():
@@ -147,3 +148,22 @@ def test_track_share_with_its_sign():
     assert params.track_share(vin, vin + 1.6 + 0.02 * (vin - 0.9), 0.9, 1.6) == pytest.approx(-0.02)
     with pytest.raises(params.ParameterError):
         params.track_share(vin[2:], vin[2:] + 1.6, 0.9, 1.6)
+
+
+def test_static_transfer_cubic_with_its_sign():
+    inputs = np.linspace(-0.6, 0.6, 9)
+    for cubic in (-1e-5, 2e-5):
+        held = 0.01 + 0.9999 * inputs * (1 + cubic * inputs**2) + 3e-6 * inputs**2
+        gain, fitted = params.static_transfer(inputs, held)
+        assert gain == pytest.approx(0.9999, rel=1e-9) and fitted == pytest.approx(cubic, rel=1e-4)
+    with pytest.raises(params.ParameterError):
+        params.static_transfer(inputs[:5], inputs[:5])
+
+
+def test_transfer_points_need_every_level():
+    text = "levels = 7\n" + "".join(f"input_{i} = {i * 0.2 - 0.6}\nheld_{i} = {i * 0.2 - 0.6}\n"
+                                      for i in range(7))
+    inputs, held = params.transfer_points(text)
+    assert inputs[0] == pytest.approx(-0.6) and held[6] == pytest.approx(0.6)
+    with pytest.raises(params.ParameterError):
+        params.transfer_points(text.replace("held_5 = ", "held_5 = q"))
