@@ -97,23 +97,20 @@ mc: netlist core flow
 	  --seconds $$(( $$(date +%s) - start )) > build/mismatch.rst && mv build/mismatch.rst doc/mismatch.rst
 
 # MODEL
-# The model bench at tt, the transistors at three odd bins, then the model over every odd bin
-# from 0.55 MHz to 4.92 MHz. signoff sim exits 1 on a missed row as well as on a failed run, so
-# its status is only printed; the sweep fails on a missing parameter file or transistor figure.
-MODEL_BINS := 1.171875e6,2.421875e6,4.921875e6
+# The model bench at tt, then the transistors at two more odd bins in the bench's own way (pieces
+# at reltol 1e-6, without the controller) and the model over every odd bin from 0.55 to 4.92 MHz.
+# signoff sim exits 1 on a missed row as well as on a failed run, so its status is only printed;
+# the sweep fails on a missing parameter file or log.
+MODEL_BENCH := build/model/bench/spec/model/tt
 
 .PHONY: model
 model: netlist core flow
 	@mkdir -p build/model
-	@signoff sim signoff/kea_hold.toml model --corner tt --out build/model/bench > build/model/bench.log 2>&1 & \
-	bench=$$!; \
-	signoff sim signoff/kea_hold.toml tran --corner tt --at fin=$(MODEL_BINS) -j 3 --out build/model/tran \
-	  > build/model/tran.log 2>&1 || echo "signoff sim of tran reported a failed run or a missed row"; \
-	wait $$bench || echo "signoff sim of the model bench reported a failed run or a missed row"; \
-	tail -n 4 build/model/bench.log build/model/tran.log
-	python3 python/model_bench.py sweep --params build/model/bench/spec/model/tt/params.txt \
-	  --transistors build/model/tran/spec/values.csv --out build/model/sfdr_sweep.csv \
-	  --note "commit $(COMMIT), corner tt, signoff sim of the model and tran benches"
+	@signoff sim signoff/kea_hold.toml model --corner tt --out build/model/bench > build/model/bench.log 2>&1 || \
+	  echo "signoff sim of the model bench reported a failed run or a missed row"
+	@tail -n 3 build/model/bench.log
+	python3 python/model_bench.py sweep --bench $(MODEL_BENCH) --transistor-fins 1.171875e6,2.421875e6 \
+	  --out build/model/sfdr_sweep.csv --note "commit $(COMMIT), corner tt"
 
 # DATASHEET
 # The table comes from the record of one whole signoff run in doc/runs, the plots from a fresh run

@@ -42,16 +42,25 @@ TRAN_EDITS = {
 }
 
 
-def transistor_runs():
+def transistor_runs(scales=SCALES, fin=None, suffix=""):
+    """The tran pieces of each scale. Every odd bin turns by a half period in 64 samples."""
     runs = {}
-    for scale, amplitude in SCALES.items():
+    for scale, amplitude in scales.items():
         for piece in range(PIECES):
-            name = f"tran_{scale}_{piece}"
+            name = f"tran_{scale}_{piece}{suffix}"
             overrides = {"amp": amplitude, "cycles": 128 // PIECES, "phase": piece * PIECE_PHASE}
+            if fin is not None:
+                overrides["fin"] = fin
             edits = dict(TRAN_EDITS)
             edits["wrdata tran.txt"] = f"wrdata {name}.txt"
             runs[name] = ("benches/tran.sp", overrides, edits)
     return runs
+
+
+def joined_record(folder, scale, suffix=""):
+    parts = [hold_figures.held_record(os.path.join(folder, f"tran_{scale}_{piece}{suffix}.txt"), 4,
+                                      128 // PIECES, 45e-9)[1] for piece in range(PIECES)]
+    return np.concatenate(parts)
 
 
 # A circuit's spur of order 3 or more falls by at least 12 dB at half scale, the solver's rises.
@@ -88,7 +97,7 @@ def run_deck(name, deck, env, overrides=None, replacements=None):
     log = os.path.join(folder, f"{name}.log")
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT)
+                                stderr=subprocess.STDOUT, env=env)
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {name} (exit {result.returncode}), see {log}")
     with open(log) as handle:
@@ -195,11 +204,7 @@ def bench(args):
     noisy = run_model(commands["icarus"], folder, "model_noise.log",
                       arguments + ["+noise_on=1", f"+seed={args.seed}"])
 
-    records = {}
-    for scale in SCALES:
-        parts = [hold_figures.held_record(os.path.join(folder, f"tran_{scale}_{piece}.txt"), 4,
-                                          128 // PIECES, 45e-9)[1] for piece in range(PIECES)]
-        records[scale] = np.concatenate(parts)
+    records = {scale: joined_record(folder, scale) for scale in SCALES}
     transistor = fft.sfdr_db(records["full"], 128)
     order, full_dbc, half_dbc = model_record.spur_scaling(records["full"], records["half"], 128)
 
@@ -228,37 +233,48 @@ def bench(args):
 
 # SFDR AGAINST FREQUENCY
 
-def transistor_points(values_csv, row="sfdr"):
-    """SFDR of the transistors at each fin of a signoff values.csv made with --at fin=..."""
-    points = {}
-    with open(values_csv) as handle:
-        lines = handle.read().splitlines()
-    if not lines or not lines[0].startswith("row,where,value"):
-        raise BenchError(f"{values_csv} is not a signoff values table")
-    for line in lines[1:]:
-        fields = line.split(",")
-        if len(fields) < 3 or fields[0] != row:
-            continue
-        match = re.search(r"fin=(\S+)", fields[1])
-        if not match:
-            raise BenchError(f"{values_csv}: row {row} without a fin: {line}")
-        try:
-            points[float(match.group(1))] = float(fields[2])
-        except ValueError:
-            raise BenchError(f"{values_csv}: no value in {line}") from None
-    if not points:
-        raise BenchError(f"{values_csv} holds no {row} row")
-    return points
+def bench_figure(text, name, source):
+    return params.read_figures(text, (name,), source)[name]
 
 
 def sweep(args):
+    """Model over the odd bins; transistors at the bench's fin and at the extra bins, in pieces.
+
+    The transistor runs reuse the model bench's run folder for its header and cell netlist, so
+    that they see the same corner and the same circuit.
+    """
     root = os.getcwd()
+    bench_folder = os.path.abspath(args.bench)
     folder = os.path.abspath(args.folder)
     os.makedirs(folder, exist_ok=True)
-    with open(args.params) as handle:
-        values = params.read_parameters(handle.read(), args.params)
-    commands = build_models(folder, root)
-    measured = transistor_points(args.transistors) if args.transistors else {}
+    with open(os.path.join(bench_folder, "params.txt")) as handle:
+        values = params.read_parameters(handle.read(), "params.txt")
+    with open(os.path.join(bench_folder, "command.log")) as handle:
+        log = handle.read()
+    measured = {args.fin: bench_figure(log, "transistor_sfdr_db", "model bench log")}
+
+    # ngspice must read the .spiceinit that signoff wrote for the bench's run, or it reads the
+    # kit differently.
+    init = os.path.normpath(os.path.join(bench_folder, "..", "..", "..", "spice"))
+    if not os.path.isfile(os.path.join(init, ".spiceinit")):
+        raise BenchError(f"no .spiceinit in {init}, the run folder of the model bench")
+    env = dict(os.environ)
+    env.update({"SPICE_USERINIT_DIR": init, "SIGNOFF_DIR": folder,
+                "SIGNOFF_HEADER": os.path.join(bench_folder, "header.spice"),
+                "SIGNOFF_NETLIST": os.path.join(bench_folder, "cells.spice")})
+    extra = [float(fin) for fin in args.transistor_fins.split(",")] if args.transistor_fins else []
+    runs = {}
+    for fin in extra:
+        runs.update(transistor_runs({"full": SCALES["full"]}, fin, f"_{int(round(fin * 128 / 10e6))}"))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        pieces = [pool.submit(run_deck, name, deck, env, overrides, edits)
+                  for name, (deck, overrides, edits) in runs.items()]
+        commands = build_models(folder, root)
+        for piece in pieces:
+            piece.result()
+    for fin in extra:
+        record = joined_record(folder, "full", f"_{int(round(fin * 128 / 10e6))}")
+        measured[fin] = fft.sfdr_db(record, 128)
 
     rows = []
     for index in range(args.first_bin, 64, 2):
@@ -268,16 +284,16 @@ def sweep(args):
         sfdr = {simulator: run_model(command, folder, f"sweep_{simulator}_{index}.log",
                                      arguments)["sfdr_db"]
                 for simulator, command in commands.items()}
-        transistor = next((value for key, value in measured.items()
-                           if abs(key - fin) < 1.0), None)
+        transistor = next((value for key, value in measured.items() if abs(key - fin) < 1.0), None)
         rows.append((fin, sfdr["icarus"], sfdr["verilator"], transistor))
     unmatched = [fin for fin in measured if not any(abs(fin - row[0]) < 1.0 for row in rows)]
     if unmatched:
         raise BenchError(f"transistor points off the odd bins: {unmatched}")
 
     with open(args.out, "w") as handle:
-        handle.write(f"# Made by make model: the model in Icarus and Verilator with the "
-                     f"parameters of {args.params}; transistors from {args.transistors or 'none'}\n")
+        handle.write(f"# Made by make model: the model in Icarus and Verilator with the parameters "
+                     f"of the model bench at {args.bench}; transistors from its tran pieces at "
+                     f"reltol 1e-6, without the controller\n")
         for note in args.note:
             handle.write(f"# {note}\n")
         handle.write("fin_hz,model_icarus_db,model_verilator_db,transistor_db\n")
@@ -296,8 +312,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=5)
     commands = parser.add_subparsers(dest="command")
     swept = commands.add_parser("sweep", help="model SFDR over the odd bins of the record")
-    swept.add_argument("--params", required=True, help="params.txt of a model bench run")
-    swept.add_argument("--transistors", help="signoff values.csv of tran runs at several fin")
+    swept.add_argument("--bench", required=True, help="run folder of the model bench")
+    swept.add_argument("--transistor-fins", help="more odd bins for the transistors, comma-separated")
     swept.add_argument("--folder", default="build/model/sweep")
     swept.add_argument("--out", required=True)
     swept.add_argument("--first-bin", type=int, default=7)

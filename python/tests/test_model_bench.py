@@ -7,26 +7,23 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 import model_bench  # noqa: E402
 
 
-def write(tmp_path, text):
-    path = tmp_path / "values.csv"
-    path.write_text(text)
-    return str(path)
+def test_bench_figure_from_log():
+    assert model_bench.bench_figure("x\ntransistor_sfdr_db = 114.58\n", "transistor_sfdr_db", "log") == 114.58
 
 
-def test_transistor_points_by_fin(tmp_path):
-    path = write(tmp_path, "row,where,value,unit,netlist\n"
-                 "sfdr,tt fin=4.921875e6,112.1,dB,configured\n"
-                 "sfdr,tt fin=1.171875e6,119.5,dB,configured\n"
-                 "switch_hd3,tt fin=1.171875e6,-140,dBc,configured\n")
-    assert model_bench.transistor_points(path) == {4.921875e6: 112.1, 1.171875e6: 119.5}
+@pytest.mark.parametrize("text", ["", "transistor_sfdr_db = \n", "transistor_sfdr_db = 1o4\n"])
+def test_bench_figure_missing_or_garbled_fails(text):
+    with pytest.raises(model_bench.params.ParameterError):
+        model_bench.bench_figure(text, "transistor_sfdr_db", "log")
 
 
-@pytest.mark.parametrize("text", ["", "row,where,value\nsfdr,tt fin=1e6,,dB,configured\n",
-                                  "row,where,value\nsfdr,tt,112,dB,configured\n",
-                                  "something else\n"])
-def test_transistor_points_missing_or_garbled_fail(tmp_path, text):
-    with pytest.raises(model_bench.BenchError):
-        model_bench.transistor_points(write(tmp_path, text))
+def test_pieces_turn_by_half_a_period_for_any_odd_bin():
+    runs = model_bench.transistor_runs({"full": 0.3}, 15 * 10e6 / 128, "_15")
+    assert sorted(runs) == ["tran_full_0_15", "tran_full_1_15"]
+    overrides = runs["tran_full_1_15"][1]
+    assert overrides["phase"] == 180 and overrides["cycles"] == 64
+    assert overrides["fin"] == pytest.approx(1.171875e6)
+    assert runs["tran_full_1_15"][2]["wrdata tran.txt"] == "wrdata tran_full_1_15.txt"
 
 
 def test_set_params_replaces_only_param_lines():

@@ -17,6 +17,7 @@ sized against Cgg with the closed-form HD3 model of "A 14-bit 100-MS/s CMOS pipe
                                                   [bpsw]── VBP         ota ├── OUTP ──┤├ 1 pF
  INN ──/\/\──[bootsw]── TOPN ──||Cs 1 pF||── BOTN ──┴──────── ota INP ─┘   ├── OUTN ──┤├ 1 pF
             TOPP/TOPN ──[flipsw: bootsw x2, shortsw]── OUTP/OUTN        [cmfb] SC, to VCM
+ RST_N, TEST_TRACK ──[kea_hold_ctrl]── TRK, READY
  CLK, TRK ──[clkgen]── PH1 PH1E PH2 PHPW and complements
  IBIAS ─────[bias]──── amplifier biases, VCMB, VBP
 ```
@@ -24,6 +25,12 @@ sized against Cgg with the closed-form HD3 model of "A 14-bit 100-MS/s CMOS pipe
 The bottom plates are opened first by the early phase PH1E, which sets the sampling instant. In hold
 the sampled charge sits on Cs between each output and the amplifier input (flip-around), so the
 gain is one to within the amplifier's loop gain.
+
+A small controller, `kea_hold_ctrl` (synthesisable SystemVerilog, routed by the stock OpenROAD
+flow), turns TEST_TRACK into the forced-track request TRK and raises READY 16 cycles after reset or
+after a forced track, four times the worst start-up that the `startup` bench measures. Its routed
+netlist of kit cells is simulated at transistor level in the `tran`, `track` and `startup` benches.
+The datasheet (`doc/datasheet.md`) lists the pins, the operating conditions and every row.
 
 ## Results
 
@@ -94,28 +101,37 @@ supplies and both temperatures) and over fixed-seed mismatch. Their last runs ar
 |---|---|
 | `make typ` | the whole circuit at typical on a coherent 128-sample record; `make typ FIN=4.9e6` snaps the input to the nearest odd bin (4.921875 MHz by default) |
 | `make core` | draws the core in Magic (`layout/kea_hold_core.tcl`) into `build/layout/`; `make core-plot` redraws `doc/kea_hold_core.png` with KLayout |
-| `make corners` | every bench at all 21 corners of the box, into `doc/corners.rst` (about an hour of an 8-core machine) |
+| `make flow` | the controller through the stock OpenROAD flow, and its netlist of kit cells for the benches |
+| `make logic` | the controller's self-checking bench around the model in Icarus and Verilator, and its reset test |
+| `make model` | the model bench at tt, the `tran` bench at three odd bins, and the model over every odd bin from 0.55 to 4.92 MHz, into `build/model/sfdr_sweep.csv` |
+| `make datasheet` | `tran`, `step` and `loop` at tt for the plots, then `doc/datasheet.md` from the recorded run in `doc/runs/` |
+| `make corners` | every bench at all 21 corners of the box, into `doc/corners.rst` (about two hours of an 8-core machine) |
 | `make mc` | fixed-seed mismatch at tt (30 samples of `offset`, 10 of `tran` and `step`), into `doc/mismatch.rst` |
-| `make test` | builds the netlists and the core, runs the measurement tests, then `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make test` | builds the netlists, the core and the controller, runs the Python tests, then `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 
 They build what they need from the sources in the repository. They need ngspice 45, xschem and
-Magic with the SKY130 PDK under `$PDK_ROOT`, KLayout's Python module (`$PYTHON_EXE`) for the plot,
-Python 3 with numpy and pytest, and `signoff`, the project's sign-off tool. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN`
-means that everything that failed stands in `signoff/pending`.
+Magic with the SKY130 PDK under `$PDK_ROOT`, OpenROAD with its flow scripts in `$FLOW_HOME`,
+Icarus Verilog and Verilator, KLayout's Python module (`$PYTHON_EXE`) for the core's picture,
+Python 3 with numpy, matplotlib and pytest, and `signoff`, the project's sign-off tool. Only a last
+line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that everything that
+failed stands in `signoff/pending`.
 
 ## Files
 
 | Folder | Content |
 |---|---|
 | `xschem/` | leaf schematics: `bootsw`, `bpsw`, `shortsw`, `ota`, `cmfb`, `bias`, `clkgen` |
-| `spice/` | `kea_hold_core`, `flipsw`, `kea_hold` (with `kea_hold_open`, the same circuit with its hold loop brought out), and `pw2dn` with the well diodes of the drawn switch |
+| `spice/` | `kea_hold_core`, `flipsw`, `kea_hold` (with `kea_hold_open`, the same circuit with its hold loop brought out and no controller), and `pw2dn` with the well diodes of the drawn switch |
 | `layout/` | the Magic script of the core and the script of its picture |
+| `rtl/` | the controller `kea_hold_ctrl`, its benches and their runner |
+| `flow/` | the controller's OpenROAD configuration, its run script and the netlist writer |
+| `model/` | the real-number model, its record bench, and the decks of its block simulations |
 | `benches/` | ngspice decks, one for each bench of the sign-off, the shared harness and the keepers of the small-signal benches |
-| `python/` | coherent FFT, held-record and loop-gain figures, stress scan, HD3 model and the sweep report, with their tests |
+| `python/` | coherent FFT, held-record and loop-gain figures, stress scan, HD3 model, model parameters and bench, datasheet and sweep reports, with their tests |
 | `signoff/` | the sign-off configurations (`kea_hold.toml`, `core.toml`), the copy of the locked limits, and `pending` |
-| `sweep/` | the configurations of `make corners` and `make mc`, outside `signoff/` so that CI does not run them |
-| `tests/cases/` | the planted faults, each a patch that signoff applies to a copy |
-| `doc/` | design review, failure notes, noise budget, transient convergence, corner and mismatch runs |
+| `sweep/` | the configurations of `make corners`, `make mc` and the crossed corners, outside `signoff/` so that CI does not run them |
+| `tests/cases/` | the planted faults, each a patch that signoff applies to a copy, and a sweep file for the datasheet's tests |
+| `doc/` | datasheet, design review, failure notes, model, controller, noise budget, transient convergence, what limits the SFDR, corner, crossed-corner and mismatch runs |
 
 ## Notes
 
