@@ -16,11 +16,11 @@ vinn srcn 0 sin({vcm} {-amp} {fsig} 0 0 {phase})
 
 * CLOCK, HIGH MEANS HOLD
 vclk clksrc 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
-vtest testsrc 0 0
-rtest testsrc test_track 50
-cready ready 0 5f
+vtrk trksrc 0 0
 
-xdut vdd vss inp inn outp outn vcm ibias clk rst_n test_track ready kea_hold
+* The controller is left out, with TRK held low as it holds it after reset: with its 548
+* transistors a run took over 72 minutes of one core instead of 12 (see the controller note).
+xdut vdd vss inp inn outp outn outp outn vcm ibias clk trk kea_hold_break
 
 .save v(vdd) v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.xopen.ph1e) i(vdd) v(xdut.xopen.vcmb)
 * At looser tolerances the solver's own error, mostly a third harmonic, sets the SFDR (see the

@@ -4,7 +4,7 @@ Controller
 ``rtl/kea_hold_ctrl.sv`` sits between the pins and ``clkgen``. It turns TEST_TRACK into the TRK
 that forces track, and it raises READY once the circuit has started. It is synthesised and routed
 to sky130_fd_sc_hd by the stock OpenROAD flow (``flow/run_flow.sh``), and its routed netlist of
-kit cells is simulated at transistor level in the ``tran``, ``track`` and ``startup`` benches.
+kit cells is simulated at transistor level in the ``track`` and ``startup`` benches.
 
 .. list-table::
    :header-rows: 1
@@ -65,3 +65,14 @@ wraps it as ``kea_hold_ctrl VDD VSS CLK RST_N TEST_TRACK TRK READY`` and copies 
 uses. The kit's cell netlists give no junction areas, so the script adds the same estimate that the
 xschem symbols use (0.29 um of diffusion beside each gate). Wire loads of the routing are not
 extracted.
+
+Cost in the whole-circuit benches
+---------------------------------
+
+The controller's 548 transistors come on top of about 210 in the analog blocks. ``track`` at tt
+took about 6 minutes of one core with it, against 2.5 without (two runs side by side on a loaded
+machine). ``tran`` at reltol 1e-5 took 11 to 12 minutes of one core without it; with it, none of
+the five corners of the CI run of commit c6fb1d8 had finished after 90 minutes of wall time and
+72 minutes of one core each, and signoff stopped them. ``tran`` therefore runs without the
+controller, with TRK held low as the controller holds it after reset. That leaves the controller
+out of one whole-circuit bench where the specification wants it, which stands in the pending list.

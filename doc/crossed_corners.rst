@@ -291,3 +291,50 @@ common mode, 2.9 us in and at the end of a hold, at +0.5 mV (tt), -2.6 mV (sf_rc
 -0.8 mV (ss_cold), +4.4 mV (fs_1v62_105c), -0.5 mV (ff_cold) and +0.5 mV (ff_1v62_105c), against
 -6.4, -11.1, -7.0 and -3.4 mV for the first four before. The ``startup`` bench was rerun at the
 crossings after the fix, with the routed controller in the circuit; its figures are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - settle_us (us)
+     - ready_us (us)
+     - ready_margin_us (us)
+   * - ss_rclow_1v62_0c
+     - 0.295
+     - 1.901
+     - 1.606
+   * - ss_rclow_1v62_105c
+     - 0.295
+     - 1.901
+     - 1.606
+   * - ff_rchigh_1v62_105c
+     - 0.395
+     - 1.901
+     - 1.506
+   * - ff_rchigh_1v98_0c
+     - 0.395
+     - 1.901
+     - 1.506
+   * - sf_rclow_1v62_105c
+     - 0.095
+     - 1.901
+     - 1.806
+   * - sf_rchigh_1v62_105c
+     - 0.295
+     - 1.901
+     - 1.606
+   * - fs_rclow_1v62_0c
+     - 0.095
+     - 1.901
+     - 1.806
+   * - fs_rchigh_1v62_0c
+     - 0.195
+     - 1.901
+     - 1.706
+
+Every crossing now settles, the slowest in 0.395 us, and READY rises at least 1.5 us after the
+output common mode has settled. The run was ``signoff sim sweep/crossed.toml startup`` over the
+eight crossings, with the circuit and decks of commit c6fb1d8, which were not yet committed when
+the run started. The other benches of the
+crossed run were not repeated after the fix; they do not depend on the replica's size except
+through a common-mode shift of a few millivolts.

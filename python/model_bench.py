@@ -29,16 +29,13 @@ DECKS = {
 # TRANSISTORS
 # The tran record in two pieces of 64 periods each, run side by side, at full and at half scale.
 # The second piece starts 6.4 us in, where the input has turned by 31.5 periods. reltol 1e-6 is
-# the setting at which the tt figure converges (see the note on the transistors' SFDR), and the
-# controller is left out, with TRK held low as it holds it, because it would double the run time.
+# the setting at which the tt figure converges (see the note on the transistors' SFDR). The
+# tran deck leaves the controller out.
 PIECES = 2
 PIECE_PHASE = 180.0
 SCALES = {"full": 0.3, "half": 0.15}
 TRAN_EDITS = {
     ".options reltol=1e-5": ".options reltol=1e-6 vntol=1e-9",
-    "vtest testsrc 0 0\nrtest testsrc test_track 50\ncready ready 0 5f": "vtrk trksrc 0 0",
-    "xdut vdd vss inp inn outp outn vcm ibias clk rst_n test_track ready kea_hold":
-        "xdut vdd vss inp inn outp outn outp outn vcm ibias clk trk kea_hold_break",
 }
 
 

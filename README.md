@@ -29,7 +29,9 @@ gain is one to within the amplifier's loop gain.
 A small controller, `kea_hold_ctrl` (synthesisable SystemVerilog, routed by the stock OpenROAD
 flow), turns TEST_TRACK into the forced-track request TRK and raises READY 16 cycles after reset or
 after a forced track, four times the worst start-up that the `startup` bench measures. Its routed
-netlist of kit cells is simulated at transistor level in the `tran`, `track` and `startup` benches.
+netlist of kit cells is simulated at transistor level in the `track` and `startup` benches. In
+`tran` it made every run take over 72 minutes of one core instead of 12, so `tran` runs without it
+(see the controller note); that stands in `signoff/pending`.
 The datasheet (`doc/datasheet.md`) lists the pins, the operating conditions and every row.
 
 ## Results
@@ -145,10 +147,26 @@ failed stands in `signoff/pending`.
   is an estimate from `.noise`: the sampled charge of the islands in track (or kT/(beta Cs) where
   that is larger, because the kit's nfet reads about 12 % under kT/C in triode), and the hold term
   at the output.
-- The SFDR at tt is still set by the solver's error, not by the circuit: no affordable tolerance
-  converges there (see the note on transient convergence). At ss_hot the figure is converged to
-  about 0.5 dB. The worst figure (ss_cold) has not been checked against a tighter setting.
-- Two planted faults are caught in CI: the sampling p-wells tied to VSS (caught by `overstress`) and
-  the sampling p-well taps drawn onto the boost capacitors' p-wells (caught by `lvs`).
+- The `tran` bench runs at reltol 1e-5. At tt that reads 2.6 dB low: the figure converges at
+  114.6 dB (reltol 1e-6, and 114.8 dB at 1e-7), which is what the model bench compares with. At
+  ss_hot and ss_cold the 1e-5 figures are converged to within 0.2 dB (see the notes on transient
+  convergence and on what limits the held SFDR).
+- The routed controller adds 548 transistors to about 210 in the analog blocks. `track` and
+  `startup` carry it. `tran`, `step`, `offset` and `stress` run the circuit without it, with TRK
+  held low by the bench as the controller holds it after reset.
+- The kit's standard-cell netlists give no junction areas; the netlist writer adds the estimate that
+  the xschem symbols use. The controller's wiring is not extracted.
+- Four planted faults are caught in CI: the sampling p-wells tied to VSS (caught by `overstress`),
+  the boost capacitors drawn at half their size (caught by `junction_forward`; it also moves the
+  model's switch parameters and its SFDR, see the patch's note), the sampling p-well taps drawn onto
+  the boost capacitors' p-wells (caught by `lvs`), and a controller whose READY count is not
+  re-armed after a forced track (caught by the logic bench).
+- `model_agreement` is not met: the model reads 5.7 dB below the transistors at tt, because its
+  switch term is about 5 dB too large (see the model note). It stands in `signoff/pending` with its
+  attempts.
 - The recorded `make corners` run finds the noise row missed at ff and fs, 1.62 V, 105 C (212.8 and
-  211.5 uV), outside the five sign-off corners. It stands in `signoff/pending`.
+  211.5 uV), outside the five sign-off corners. It stands in `signoff/pending`. That run predates
+  the controller and the resized VCMB replica.
+- The crossed-corner run (`doc/crossed_corners.rst`) found the output common mode up to 11 mV off
+  VCM, which failed `startup` at sf with low passives, 1.62 V, 105 C. The VCMB replica was resized,
+  and every crossing now settles (see the failure note on the output common-mode offset).
