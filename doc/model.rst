@@ -170,7 +170,19 @@ The second model met the row, but only because it left out the compressive part 
 overstates the switch term, and the two errors cancelled at 4.92 MHz. We keep the third, which
 carries both parts as measured, and the row stands in the pending list with its figure.
 
-``make model`` runs the bench at tt, the ``tran`` bench at three odd bins (1.17, 2.42 and
-4.92 MHz), and the model alone at every odd bin from 0.55 MHz to 4.92 MHz, into
-``build/model/sfdr_sweep.csv``. Its transistor points come from the ``tran`` bench as CI runs it,
-at reltol 1e-5, which reads about 2.6 dB low at tt.
+Against frequency
+-----------------
+
+``make model``'s sweep with the parameters of this run (``doc/runs/sfdr_sweep.csv``) reads the
+model at 111.8 dB at 0.55 MHz, rising to 117.7 dB at 2.89 MHz, where its switch term and its
+compressive term cancel, and falling to 108.9 dB at 4.92 MHz. The transistors, in the bench's own
+pieces at reltol 1e-6, read 118.4 dB at 1.17 MHz, 128.1 dB at 2.42 MHz and 114.6 dB at 4.92 MHz.
+They show the same cancellation, at a lower frequency and deeper, which fits a switch term that is
+too large in the model: the model is 5.6 dB and 11.3 dB pessimistic at the first two points.
+
+``make model`` runs the bench at tt, then the transistors at 1.17 and 2.42 MHz in the bench's
+pieces (full scale, reltol 1e-6, header and netlist of the bench's run), and the model alone at
+every odd bin from 0.55 MHz to 4.92 MHz, into ``build/model/sfdr_sweep.csv``. The committed copy in
+``doc/runs/`` was made by that sweep step on the run folder of ``signoff sim signoff/kea_hold.toml
+model --corner tt`` for the circuit of commit c6fb1d8. The CI run of the same circuit wrote the
+same parameter file, to the last digit.

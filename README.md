@@ -36,6 +36,11 @@ The datasheet (`doc/datasheet.md`) lists the pins, the operating conditions and 
 
 ## Results
 
+The table below is the last complete CI run, of commit 221ac76, before the controller, the model
+and the resized VCMB replica were added. A whole CI run of the present circuit had not finished
+when this work was handed over, so the datasheet (`make datasheet`) waits for it, and the rows that
+this step added are given after the table from the runs that made them.
+
 Every figure below comes from one run of `.ci/run` on a clean clone of commit 221ac76 with an
 empty HOME, which ran `signoff run` on `signoff/core.toml` and `signoff/kea_hold.toml`. It took
 38 minutes of wall time and 193 CPU-minutes (user and system, ngspice included) on 8 cores, while
@@ -76,12 +81,24 @@ run.
 | switch_hd3_model | at most -90 dBc | -120 dBc | -114.7 dBc (ss_hot) | met |
 | fold_cm_stability | at least 45 deg | 108.9 deg | 107.1 deg (ff_hot) | met |
 
-The rows below the specification's are the project's own. `amp_gain` is the amplifier budget of the
+In the table above, the rows below the specification's are the project's own. `amp_gain` is the amplifier budget of the
 design review, `switch_hd3_model` is the sizing check of the switch from the HD3 model,
 `junction_forward` is the largest forward bias of any bulk, well or deep n-well junction at 1.98 V,
 and `fold_cm_stability` is the phase margin of the amplifier's first-stage common-mode loop. Rows
 not met and parts not built yet are listed, each with its reason, in `signoff/pending`, which CI
 prints.
+
+Rows added by this step, on the present circuit:
+
+| Row | Limit | tt | Status | Run |
+|---|---|---|---|---|
+| model_agreement | at most 3 dB | 5.72 dB (model 108.86 dB, transistors 114.58 dB) | missed, pending | `.ci/run` of c6fb1d8 (its `tran` runs timed out, see below) |
+| logic_bench | at most 0 | 0 | met | `signoff sim signoff/kea_hold.toml ... logic flow --corner tt` on the circuit of c6fb1d8 |
+| logic_reset | at most 0 | 0 | met | the same run |
+| logic_setup_slack | at least 0 ns | 9.39 ns | met | the same run |
+| logic_hold_slack | at least 0 ns | 0.10 ns | met | the same run |
+| logic_route | at most 0 | 0 | met | the same run |
+| startup (with the controller) | at most 5 us | 0.395 us, READY 1.5 us later | met | `signoff sim signoff/kea_hold.toml track startup step --corner tt` on the circuit of c6fb1d8 |
 
 The drawn core (`make core`) holds both input switches with their boost capacitors, the two 1 pF
 sampling capacitors and the bottom-plate switches, mirror-symmetric about one vertical axis. It is
