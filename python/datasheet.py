@@ -100,6 +100,14 @@ def load_config(path):
     return merged
 
 
+def read_lines(path):
+    try:
+        with open(path) as handle:
+            return handle.read().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path}: {error}") from None
+
+
 def parse_number(text, where):
     try:
         value = float(text)
@@ -152,11 +160,7 @@ def read_values(path, rows):
 
 def read_run_note(path):
     note = {}
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error}") from None
+    lines = read_lines(path)
     for number, line in enumerate(lines, 1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
@@ -181,11 +185,7 @@ def read_sweep(path):
     notes = []
     points = []
     header = None
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error}") from None
+    lines = read_lines(path)
     for number, line in enumerate(lines, 1):
         where = f"{path}:{number}"
         if line.startswith("#"):
@@ -218,11 +218,7 @@ def read_sweep(path):
 
 def read_pending(path):
     entries = []
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error}") from None
+    lines = read_lines(path)
     for number, line in enumerate(lines, 1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
@@ -235,11 +231,7 @@ def read_pending(path):
 
 def rst_tables(path):
     """The first paragraph and every list-table of a report, each table with its caption."""
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"cannot read {path}: {error}") from None
+    lines = read_lines(path)
     paragraphs = []
     tables = []
     caption = ""

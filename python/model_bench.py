@@ -259,19 +259,19 @@ def sweep(args):
     env.update({"SPICE_USERINIT_DIR": init, "SIGNOFF_DIR": folder,
                 "SIGNOFF_HEADER": os.path.join(bench_folder, "header.spice"),
                 "SIGNOFF_NETLIST": os.path.join(bench_folder, "cells.spice")})
-    extra = [float(fin) for fin in args.transistor_fins.split(",")] if args.transistor_fins else []
+    fins = [float(fin) for fin in args.transistor_fins.split(",")] if args.transistor_fins else []
+    extra = {fin: f"_{int(round(fin * 128 / 10e6))}" for fin in fins}
     runs = {}
-    for fin in extra:
-        runs.update(transistor_runs({"full": SCALES["full"]}, fin, f"_{int(round(fin * 128 / 10e6))}"))
+    for fin, suffix in extra.items():
+        runs.update(transistor_runs({"full": SCALES["full"]}, fin, suffix))
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         pieces = [pool.submit(run_deck, name, deck, env, overrides, edits)
                   for name, (deck, overrides, edits) in runs.items()]
         commands = build_models(folder, root)
         for piece in pieces:
             piece.result()
-    for fin in extra:
-        record = joined_record(folder, "full", f"_{int(round(fin * 128 / 10e6))}")
-        measured[fin] = fft.sfdr_db(record, 128)
+    for fin, suffix in extra.items():
+        measured[fin] = fft.sfdr_db(joined_record(folder, "full", suffix), 128)
 
     rows = []
     for index in range(args.first_bin, 64, 2):
