@@ -56,7 +56,7 @@ Flow
 the specification's 1.62 V, 105 C and 1.98 V, 0 C. The SDC clocks CLK at 100 ns, bounds the
 asynchronous inputs at 10 ns and derates every cell and net by 5 % both ways. The script prints
 ``setup_slack_ns``, ``hold_slack_ns`` (the worst over both corners) and ``violations`` (routing
-DRC and antenna). A run while designing read 9.39 ns of setup slack (set by the 10 ns bound on the
+DRC and antenna). ``make flow`` on the sources of commit c6fb1d8 read 9.39 ns of setup slack (set by the 10 ns bound on the
 asynchronous inputs) and 0.10 ns of hold slack at the fast corner, with no violation, in 141 s of
 wall time.
 

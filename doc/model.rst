@@ -97,6 +97,12 @@ in the same run. None is typed in.
    * - ``offset``
      - ``benches/offset.sp`` (the run's own mismatch sample)
 
+The decks were not put through a convergence ladder of their own. ``hold_transfer`` runs at the
+reltol of the transistors' comparison (1e-6), ``settle`` at that of ``tran`` (1e-5), and
+``switch_drive`` at 1e-4, where the gate drive moves by millivolts against a resolution of
+microvolts. Whether the next tighter setting moves the model's SFDR by less than 0.5 dB was not
+checked.
+
 The Python that turns the logs into parameters is ``python/model_params.py`` with its tests, and
 ``python/model_bench.py`` runs the decks, the model and the comparison.
 
