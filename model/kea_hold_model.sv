@@ -15,6 +15,7 @@ module kea_hold_model (
   real vcm = 0.9;             // output common mode, V
   real sample_cap = 1e-12;    // Cs, F
   real r0 = 0.0;              // switch on-resistance at the quiescent point, ohm
+  real r_series = 0.0;        // part of r0 that does not follow the gate, ohm
   real vq = 1.0;              // quiescent gate overdrive of the switch, V
   real cgg = 0.0;             // gate capacitance that shares the boost charge at turn-on, F
   real cgg_track = 0.0;       // the same while the input moves in track, F
@@ -23,7 +24,7 @@ module kea_hold_model (
   real v1 = 0.0;              // Vth = V0 + v1 x + v2 x^2, p-well on the source
   real v2 = 0.0;              // 1/V
   real gain0 = 1e12;          // amplifier gain at zero output
-  real compression = 0.0;     // relative gain loss per V^2 of differential output
+  real compression = 0.0;     // A = gain0 / (1 + compression v^2), v differential output, 1/V^2
   real beta = 1.0;            // feedback factor in hold
   real f_unity = 1e15;        // amplifier unity-gain frequency, Hz
   real slew = 1e15;           // differential output slew rate, V/s
@@ -41,6 +42,7 @@ module kea_hold_model (
     void'($value$plusargs("vcm=%f", vcm));
     void'($value$plusargs("sample_cap=%f", sample_cap));
     void'($value$plusargs("r0=%f", r0));
+    void'($value$plusargs("r_series=%f", r_series));
     void'($value$plusargs("vq=%f", vq));
     void'($value$plusargs("cgg=%f", cgg));
     void'($value$plusargs("cgg_track=%f", cgg_track));
@@ -71,15 +73,17 @@ module kea_hold_model (
   // SWITCH IN TRACK
   // The gate takes its charge at the start of track, when the input stands at x_start, so Vgs
   // follows Eq. 7 with its curvature there, and the boost capacitor shares it again as the input
-  // moves on to x. Ron = 1/(K (Vgs - Vth)) with Vth of Eq. 5. For a slow input its expansion is
-  // Eq. 8, and the HD3 of Eq. 14 follows.
+  // moves on to x. Ron = Rs + 1/(K (Vgs - Vth)) with Vth of Eq. 5: the channel's part of the paper,
+  // and a series part Rs that does not follow the gate (source and drain, velocity saturation and
+  // mobility degradation). For a slow input its expansion is Eq. 8, and the HD3 of Eq. 14 follows,
+  // scaled by the channel's share of Ron.
   function automatic real overdrive(real x_start, real x);
     return vq - share * x_start + drive_curvature * x_start * x_start
          - share_track * (x - x_start) - v1 * x - v2 * x * x;
   endfunction
 
   function automatic real switch_resistance(real x_start, real x);
-    return r0 * vq / overdrive(x_start, x);
+    return r_series + (r0 - r_series) * vq / overdrive(x_start, x);
   endfunction
 
   // Eq. 10: the capacitor lags the input by Ron Cs dvin/dt.
@@ -89,7 +93,7 @@ module kea_hold_model (
 
   // AMPLIFIER DC TRANSFER
   function automatic real amplifier_gain(real out);
-    return gain0 * (1.0 - compression * out * out);
+    return gain0 / (1.0 + compression * out * out);
   endfunction
 
   // Flip-around hold: out (1 + 1/(A(out) beta)) = sample, solved by iteration.

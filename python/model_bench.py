@@ -146,8 +146,11 @@ def parameters(folder, logs, env):
         "width": geometry["width"], "length": geometry["length"], "fingers": geometry["fingers"],
         "vgs": vgs, "vq": vcm, "boost_w": geometry["boost_w"], "boost_l": geometry["boost_l"],
         "sample_w": geometry["sample_w"], "sample_l": geometry["sample_l"]})
-    device = params.read_figures(device_log, ("r0_ohm", "vth_q", "cboost_f", "csample_f"),
-                                 "device log")
+    device = params.read_figures(device_log, ("r0_ohm", "vth_q", "cboost_f", "csample_f",
+                                              "r_up_ohm", "r_down_ohm", "vgs_step"), "device log")
+    device["r_series"] = params.series_resistance(device["r0_ohm"], device["r_up_ohm"],
+                                                  device["r_down_ohm"], device["vgs_step"],
+                                                  vgs - device["vth_q"])
     device["v1"], device["v2"] = params.threshold_slopes(*params.sweep_points(device_log), vcm)
 
     time, (difference, clock, phase2) = fft.read_wrdata(os.path.join(folder, "settle.txt"), 3)

@@ -8,10 +8,9 @@ FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 INSTANCE = re.compile(r"^\s*x\S*\s", re.IGNORECASE)
 
 # Plusargs of the model, in the order the parameter file lists them
-MODEL_PARAMETERS = ("vcm", "sample_cap", "r0", "vq", "cgg", "cgg_track", "cboost", "drive_curvature",
-                    "v1",
-                    "v2", "gain0",
-                    "compression", "beta", "f_unity", "slew", "settle_start", "offset",
+MODEL_PARAMETERS = ("vcm", "sample_cap", "r0", "r_series", "vq", "cgg", "cgg_track", "cboost",
+                    "drive_curvature", "v1", "v2", "gain0", "compression", "beta", "f_unity",
+                    "slew", "settle_start", "offset",
                     "noise_track", "noise_hold")
 
 
@@ -161,6 +160,25 @@ def drive_points(text, prefix="", count_name="points", source="switch drive log"
     return vin, vgate
 
 
+def series_resistance(r0, r_up, r_down, step, vq):
+    """The part of the switch's Ron that does not follow the gate.
+
+    Ron = Rs + 1/(K (Vgs - Vth)): the channel's part falls as 1/Vov, with slope -(r0 - Rs)/vq at
+    the quiescent point, while Rs stands for the source and drain resistance and for what velocity
+    saturation and mobility degradation take from the channel's response to the gate. Rs comes
+    from Ron measured a step h either side of the quiescent Vgs: for this form
+    r_down - r_up = 2 h (r0 - Rs) vq / (vq^2 - h^2), with no error from the finite step.
+    """
+    if not 0 < step < vq:
+        raise ParameterError("the Vgs step must be positive and below the quiescent overdrive")
+    if r_up >= r_down:
+        raise ParameterError(f"Ron does not fall as Vgs rises ({r_down:.6g} -> {r_up:.6g} ohm)")
+    r_series = r0 - (r_down - r_up) * (vq**2 - step**2) / (2 * step * vq)
+    if r_series < -1e-9 * r0 or r_series >= r0:
+        raise ParameterError(f"Ron falls faster than 1/(Vgs - Vth): series part {r_series:.4g} ohm")
+    return max(r_series, 0.0)
+
+
 def threshold_slopes(vs, vth, vq, span=0.35):
     """V1 and V2 of Eq. 5: Vth = V0 + V1 x + V2 x^2 with x = vs - vq."""
     vs = np.asarray(vs, dtype=float)
@@ -187,15 +205,15 @@ def sweep_points(figures_text, source="device log"):
 # AMPLIFIER IN HOLD
 
 def compression(gain_mid_db, gain_up_db, gain_down_db, level):
-    """Low-frequency gain at zero output and its relative loss per V^2 of output.
+    """Low-frequency gain at zero output and its compression per V^2 of output.
 
-    A(v) = A0 (1 - c v^2), with c from the mean of the gains at +level and -level.
+    A(v) = A0 / (1 + c v^2), with c from the mean of A0/A at +level and -level.
     """
     if level <= 0:
         raise ParameterError("the held level must be positive")
     gain0 = 10 ** (gain_mid_db / 20)
-    ratio = (10 ** ((gain_up_db - gain_mid_db) / 20) + 10 ** ((gain_down_db - gain_mid_db) / 20)) / 2
-    return gain0, (1 - ratio) / level**2
+    ratio = (10 ** ((gain_mid_db - gain_up_db) / 20) + 10 ** ((gain_mid_db - gain_down_db) / 20)) / 2
+    return gain0, (ratio - 1) / level**2
 
 
 def settling(time, difference, clock, phase2, final_after=800e-9):
@@ -307,6 +325,7 @@ def model_parameters(geometry, device, switch, settle, amp, noise, offset, vcm, 
         "vcm": vcm,
         "sample_cap": device["csample_f"],
         "r0": device["r0_ohm"],
+        "r_series": device["r_series"],
         "vq": switch["vgs"] - device["vth_q"],
         "cgg": share * cboost / (1 - share),
         "cgg_track": switch["share_track"] * cboost / (1 - switch["share_track"]),

@@ -23,9 +23,28 @@ set num_threads=1
 op
 let r0 = 0.02/abs(i(vdrain))
 let vth_q = @m.xm1.msky130_fd_pr__nfet_01v8[vth]
+let vgs_q = @vgate[dc]
+set vgsq = $&vgs_q
 echo "r0_ohm = $&r0"
 echo "vth_q = $&vth_q"
 destroy all
+
+* Ron a step either side of the quiescent Vgs, for its slope
+set vstep = 0.05
+echo "vgs_step = $vstep"
+let vgs_up = $vgsq + $vstep
+alter vgate dc = $&vgs_up
+op
+let r_up = 0.02/abs(i(vdrain))
+echo "r_up_ohm = $&r_up"
+destroy all
+let vgs_down = $vgsq - $vstep
+alter vgate dc = $&vgs_down
+op
+let r_down = 0.02/abs(i(vdrain))
+echo "r_down_ohm = $&r_down"
+destroy all
+alter vgate dc = $vgsq
 
 let start = 0.3
 let step = 0.05

@@ -78,9 +78,22 @@ def test_threshold_slopes_are_derivatives():
 def test_compression_from_gains_in_either_order():
     gain0, loss = params.compression(100, 94, 94, 0.6)
     assert gain0 == pytest.approx(1e5)
-    assert loss == pytest.approx((1 - 10 ** (-6 / 20)) / 0.36)
+    assert loss == pytest.approx((10 ** (6 / 20) - 1) / 0.36)
     assert params.compression(100, 94, 100, 0.6)[1] == pytest.approx(params.compression(100, 100, 94, 0.6)[1])
     assert params.compression(100, 106, 106, 0.6)[1] < 0
+
+
+def test_series_resistance_from_the_slope_of_ron():
+    # Ron = 30 + 50 * 0.9 / Vov around Vov = 0.9: the slope is -50/0.9 ohm/V
+    ron = lambda vov: 30 + 50 * 0.9 / vov  # noqa: E731
+    r_series = params.series_resistance(ron(0.9), ron(0.95), ron(0.85), 0.05, 0.9)
+    assert r_series == pytest.approx(30, rel=1e-9)
+    # a pure 1/Vov leaves no series part; the step in the wrong order reads a rising Ron
+    assert params.series_resistance(80, 80 * 0.9 / 0.95, 80 * 0.9 / 0.85, 0.05, 0.9) == pytest.approx(0, abs=1e-9)
+    with pytest.raises(params.ParameterError):
+        params.series_resistance(ron(0.9), ron(0.85), ron(0.95), 0.05, 0.9)
+    with pytest.raises(params.ParameterError):
+        params.series_resistance(80, 70, 90, 0.05, 0.9)
 
 
 def settling_record(slew, tau, step, start=2e-9):
@@ -123,12 +136,14 @@ def test_parameter_file_round_trip_and_missing_name():
 
 def test_cgg_from_share():
     values = params.model_parameters(
-        {}, {"cboost_f": 1.5e-12, "csample_f": 1e-12, "r0_ohm": 80, "vth_q": 0.7, "v1": 0, "v2": 0},
+        {}, {"cboost_f": 1.5e-12, "csample_f": 1e-12, "r0_ohm": 80, "vth_q": 0.7, "v1": 0, "v2": 0,
+         "r_series": 30},
         {"vgs": 1.6, "share": 0.0625, "curvature": 0.004, "share_track": 0.0625 / 2}, {"tau": 4e-9, "slew": 1e9, "settle_start": 1.5},
         {"gain_db_mid": 100, "gain_db_up": 99, "gain_db_down": 99, "level": 0.6},
         {"beta": 0.5, "vn_track_uv": 100, "vn_hold_uv": 50}, 0.1, 0.9, -2e-5)
     assert values["cgg"] == pytest.approx(0.1e-12)
     assert values["vq"] == pytest.approx(0.9)
+    assert values["r_series"] == 30
     assert values["f_unity"] == pytest.approx(1 / (2 * math.pi * 0.5 * 4e-9))
     assert values["offset"] == pytest.approx(1e-4) and values["noise_hold"] == pytest.approx(5e-5)
     assert values["compression"] == pytest.approx(2e-5 * 1e5 * 0.5)
