@@ -8,6 +8,7 @@ kea-hold amp: hold amplifier's low-frequency gain at the held output levels, in 
 vinp srcp 0 {vcm+vdiff/2}
 vinn srcn 0 {vcm-vdiff/2}
 vtrk trksrc 0 0
+rtrk trksrc trk 50
 
 * FOUR NORMAL CYCLES, THEN HOLD
 vclk clksrc 0 dc {vdd} pwl(0 0 50n 0 50.2n {vdd} 100n {vdd} 100.2n 0 150n 0 150.2n {vdd} 200n {vdd}

@@ -1,6 +1,7 @@
 * Shared bench harness: supply, bias, VCM, source impedances, loads and the settled start.
 * A deck defines its own input (srcp, srcn) and clock (clksrc) sources and instantiates the
-* circuit as xdut. kea_hold takes TEST_TRACK and RST_N, the open-loop wrappers TRK (trksrc).
+* circuit as xdut. kea_hold takes TEST_TRACK and RST_N; the open-loop wrappers take TRK, which
+* each of their decks drives through 50 ohm.
 .include spice/kea_hold.spice
 
 .param vcm={vdd/2}
@@ -18,7 +19,6 @@ rcm vcmsrc vcm 100
 rinp srcp inp 50
 rinn srcn inn 50
 rclk clksrc clk 50
-rtrk trksrc trk 50
 
 * CONTROLLER RESET
 * Released before the first CLK edge, or once the supply is up in startup. The decks of kea_hold

@@ -15,6 +15,7 @@ vinn srcn 0 {vcm}
 vclk clksrc 0 pwl(0 0 50n 0 50.2n {vdd} 100n {vdd} 100.2n 0 150n 0 150.2n {vdd} 200n {vdd} 200.2n 0
 + 250n 0 250.2n {vdd} 300n {vdd} 300.2n 0 350n 0 350.2n {vdd} 400n {vdd} 400.2n 0 450n 0 450.2n {vdd})
 vtrk trksrc 0 0
+rtrk trksrc trk 50
 
 xdut vdd vss inp inn ampp ampn outp outn vcm ibias clk trk kea_hold_break
 

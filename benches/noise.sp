@@ -7,6 +7,7 @@ kea-hold noise: sampled island charge and hold amplifier noise, estimated by .no
 vinp srcp 0 {vcm}
 vinn srcn 0 {vcm}
 vtrk trksrc 0 0
+rtrk trksrc trk 50
 
 * FOUR NORMAL CYCLES, THEN HOLD; THE DC VALUE SETS THE PHASE OF EACH .NOISE
 vclk clksrc 0 dc {clkdc} pwl(0 0 50n 0 50.2n {vdd} 100n {vdd} 100.2n 0 150n 0 150.2n {vdd} 200n {vdd}

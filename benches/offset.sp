@@ -8,6 +8,7 @@ vinn srcn 0 {vcm}
 
 vclk clksrc 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
 vtrk trksrc 0 0
+rtrk trksrc trk 50
 
 xdut vdd vss inp inn outp outn outp outn vcm ibias clk trk kea_hold_break
 

@@ -17,7 +17,9 @@ cready ready 0 5f
 xdut vdd vss inp inn outp outn vcm ibias clk rst_n test_track ready kea_hold
 
 .save v(outp) v(outn) v(vcm) v(ready) v(vdd)
-.tran 0.1n {tstop}
+* A step bound of 0.5 ns reads the same settle_us and ready_us at tt as 0.1 ns (0.395 and
+* 1.9008 us) with a quarter of the time steps: the controller makes each step costly.
+.tran 0.5n {tstop}
 
 .control
 set num_threads=1

@@ -17,6 +17,7 @@ vinn srcn 0 sin({vcm} {-amp} {fsig} 0 0 {phase})
 * CLOCK, HIGH MEANS HOLD
 vclk clksrc 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
 vtrk trksrc 0 0
+rtrk trksrc trk 50
 
 * The controller is left out, with TRK held low as it holds it after reset: with its 548
 * transistors a run took over 72 minutes of one core instead of 12 (see the controller note).

@@ -12,12 +12,13 @@ runs in Icarus and in Verilator, and ``model/kea_hold_model_tb.sv`` takes from i
    * - Function
      - Mechanism
    * - ``overdrive``, ``switch_resistance``
-     - On-resistance of the sampling nfet, Ron = 1/(K (Vgs - Vth)), with Vgs from Eq. 7 of "A 14-bit
-       100-MS/s CMOS pipelined ADC featuring 83.5-dB SFDR" (Section 3.1) and Vth from its Eq. 5
+     - On-resistance of the sampling nfet, Ron = Rs + 1/(K (Vgs - Vth)), with Vgs from Eq. 7 of "A
+       14-bit 100-MS/s CMOS pipelined ADC featuring 83.5-dB SFDR" (Section 3.1), Vth from its Eq. 5,
+       and a series part Rs that does not follow the gate
    * - ``switch_sample``
      - Eq. 10 of the same paper: the sampling capacitor lags the input by Ron Cs dvin/dt
    * - ``amplifier_gain``, ``held_value``
-     - Flip-around hold with the amplifier's gain compressed over the swing, A(v) = A0 (1 - c v^2).
+     - Flip-around hold with the amplifier's gain compressed over the swing, A(v) = A0 / (1 + c v^2).
        c is set from the static transfer of the whole circuit, so it carries every nonlinearity
        that a DC input shows, not only the amplifier's.
    * - ``settled``
@@ -49,9 +50,17 @@ We found that Eq. 7 with a fixed Cgg does not describe it:
 
 The model therefore sets the overdrive from the input at the start of track, with its curvature,
 and adds the in-track share for the move since then. The curvature enters Ron like the V2 term of
-Eq. 14 and sets the switch's HD3 in normal operation, which is about -112 dBc at tt and 4.92 MHz.
-Like Eq. 14 it grows 6 dB for each doubling of the input frequency and 12 dB for each doubling of
-the amplitude.
+Eq. 14 and sets the switch's HD3 in normal operation. Like Eq. 14 it grows 6 dB for each doubling
+of the input frequency and 12 dB for each doubling of the amplitude.
+
+The paper's Ron = 1/(K (Vgs - Vth)) also overstates how strongly Ron follows the gate. The device
+deck reads Ron 50 mV either side of the quiescent Vgs: at tt it falls by 50.7 ohm/V, where
+r0/(Vgs - Vth) gives 88.4 ohm/V. Source and drain resistance, velocity saturation and mobility
+degradation make a part of Ron that does not follow the gate. The model writes it as a series
+part, Ron = Rs + 1/(K (Vgs - Vth)), with Rs = 35.6 of the 83.2 ohm at tt, so that Ron and its
+slope at the quiescent point are the device's. The switch's HD3 then scales with the channel's
+share of Ron, 57 %, which takes 4.8 dB off it: -116.8 dBc at tt and 4.92 MHz, against -111.9
+with the paper's form (model alone, compression off, parameters of the run below).
 
 Note that Eq. 9 of the paper counts the second derivative of Vth where Eq. 8 needs its Taylor
 coefficient, so Eq. 14 as printed weights the V2 and Cgg terms twice. The model uses the Taylor
@@ -71,10 +80,12 @@ in the same run. None is typed in.
      - Source
    * - ``vcm``
      - Half the corner's supply
-   * - ``r0``, ``vq``, ``v1``, ``v2``
+   * - ``r0``, ``r_series``, ``vq``, ``v1``, ``v2``
      - ``model/decks/device.sp``: the switch's width, length and fingers read from the drawn
        core's extraction, biased at the quiescent Vgs, with its bulk on the source. vq is the
-       overdrive Vgs - Vth at the quiescent point, the VQ of Eq. 9.
+       overdrive Vgs - Vth at the quiescent point, the VQ of Eq. 9. r_series follows from Ron
+       read 50 mV either side of that Vgs: for Ron = Rs + a/Vov, r_down - r_up = 2 h a vq /
+       (vq^2 - h^2) with h = 50 mV, with no error from the finite step.
    * - ``cboost``, ``sample_cap``
      - The same deck: AC current of one cap_mim_m3_1 of each size read from the extraction
    * - ``cgg``, ``drive_curvature``, ``cgg_track``
@@ -113,9 +124,9 @@ The bench runs the ``tran`` deck at full and at half scale, each in two pieces o
 run side by side (the second piece starts with the input turned by 180 degrees, where the first
 piece ends). It runs them at reltol 1e-6 with vntol 1e-9, the setting at which the tt figure
 converges (114.61 dB against 114.79 dB at 1e-7, see the note on what limits the held SFDR), and
-without the controller, whose TRK it holds low as the controller does, because the controller's
-548 transistors would more than double the run time. The ``tran`` bench of the sign-off keeps the
-controller at every corner.
+without the controller, whose TRK it holds low as the controller does after reset, because the
+controller's 548 transistors make each time step about five times as costly. The ``tran`` bench
+of the sign-off runs without it for the same reason (see the controller note).
 
 The transistors' SFDR is compared with the model's only where the largest spur of the full-scale
 record is a harmonic of order 3 or more and falls by at least 9 dB at half scale. A distortion of
@@ -128,24 +139,33 @@ third harmonic fell only 5.3 dB at half scale.
 Result at tt
 ------------
 
-The row is not met. In the bench's run on the committed circuit (see the README for the run) the
-model reads 108.9 dB in Icarus and Verilator alike, and the transistors 114.6 dB, whose third
-harmonic falls by 9.6 dB at half scale, so the difference is 5.7 dB against the 3 dB of the
-``model_agreement`` row.
+The row is met. In the bench's run ``signoff sim signoff/kea_hold.toml model --corner tt --out
+build/lead/model6`` at commit 6ace0ba (circuit of c6fb1d8) the model reads 113.65 dB in Icarus and
+Verilator alike, and the transistors 114.58 dB, whose third harmonic falls by 9.6 dB at half
+scale, so the difference is 0.93 dB against the 3 dB of the ``model_agreement`` row.
 
 The note on what limits the held SFDR splits the transistors' HD3 at tt into a part in quadrature
 with the signal (-116.5 dBc at 4.92 MHz, falling about 10 dB at 1.17 MHz) and a compressive part
 of about -119 dBc that does not change with frequency. The model carries both:
 
 - The compressive part comes from the static transfer of the whole circuit, whose cubic gives
-  -116.7 dBc at full scale. The amplifier's own gain compression (``amp``) accounts for only about
-  -128 dBc of it.
-- The quadrature part is the switch term. With the gate-drive curvature read in normal operation
-  it gives -111.6 dBc, about 5 dB above what the transistors show. This is where the model is
-  wrong, and we have not found why. The curvature is read with the input held at one level for
-  four cycles, so that the previous hold holds the same value. At 4.92 MHz each sample follows
-  one of nearly opposite sign, and the top plate starts every track phase from there; a
-  dependence of the gate drive on the previous sample is the next thing to measure.
+  -116.7 dBc at full scale; the model alone with its switch ideal reads -116.7 dBc. The
+  amplifier's own gain compression (``amp``) accounts for only about -128 dBc of it.
+- The quadrature part is the switch term: -116.8 dBc in the model alone with its compression off,
+  against -116.5 dBc in the transistors.
+
+Together the model reads -113.65 dBc, the transistors -114.58 dBc.
+
+Two faults of the third attempt were found by running the model with one mechanism at a time
+(the switch ideal, the compression off, slew and f_unity ideal):
+
+- The gain compression was written A0 (1 - c v^2). At full scale c v^2 = 0.37, which is not
+  small: the loop's error 1/(A beta) then grows as 1/(1 - 0.37) rather than 1 + 0.37, and the
+  model's own static transfer had a cubic 1.76 times the measured one (-111.8 dBc alone, against
+  the -116.7 dBc from which c was set). A0 / (1 + c v^2) makes the loop's error exactly linear in
+  c v^2, so the model's static cubic is the measured one.
+- The switch's Ron fell as 1/(Vgs - Vth), 1.75 times faster with Vgs than the device's (above),
+  which made the switch term 4.8 dB too large.
 
 Attempts
 --------
@@ -171,10 +191,17 @@ Attempts
      - 108.9
      - 114.6 (reltol 1e-6, two pieces)
      - 5.7
+   * - As above, Ron with its series part from the device's slope, compression as A0 / (1 + c v^2)
+     - 113.65
+     - 114.58 (reltol 1e-6, two pieces)
+     - 0.93
 
 The second model met the row, but only because it left out the compressive part while it
-overstates the switch term, and the two errors cancelled at 4.92 MHz. We keep the third, which
-carries both parts as measured, and the row stands in the pending list with its figure.
+overstated the switch term, and the two errors cancelled at 4.92 MHz. The third carried both
+parts, each wrong in the way described above. The fourth carries both as the block simulations
+measure them. Its switch term is within 0.3 dB of the transistors' part in quadrature; its
+compressive part, the whole circuit's static cubic, is about 2 dB above the transistors' part in
+phase at 4.92 MHz (about -119 dBc in the note on what limits the held SFDR).
 
 Against frequency
 -----------------
