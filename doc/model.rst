@@ -108,11 +108,31 @@ in the same run. None is typed in.
    * - ``offset``
      - ``benches/offset.sp`` (the run's own mismatch sample)
 
-The decks were not put through a convergence ladder of their own. ``hold_transfer`` runs at the
-reltol of the transistors' comparison (1e-6), ``settle`` at that of ``tran`` (1e-5), and
-``switch_drive`` at 1e-4, where the gate drive moves by millivolts against a resolution of
-microvolts. Whether the next tighter setting moves the model's SFDR by less than 0.5 dB was not
-checked.
+Each deck was run once more at the next tighter reltol, at tt on the netlist of the run above,
+outside the bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Bench setting
+     - Figures at the bench's setting
+     - At the next tighter setting
+   * - ``switch_drive``
+     - 1e-5
+     - curvature 0.04140 /V, share 0.04853 (0.04184 and 0.04845 at 1e-4)
+     - 1e-6: 0.04143 /V, 0.04856
+   * - ``settle``
+     - 1e-5
+     - slew 39.84 V/us, tau 2.2622 ns, PH2 2.046 ns after CLK
+     - 1e-6: 39.84 V/us, 2.2626 ns, 2.042 ns
+   * - ``hold_transfer``
+     - 1e-6
+     - cubic -1.627e-5 /V^2
+     - 1e-7: -1.595e-5 /V^2
+
+``switch_drive`` ran at 1e-4 in the run above and was moved to 1e-5, which changes the switch
+term by 0.1 dB. The cubic of ``hold_transfer`` moves by 2 %, or 0.2 dB on the compressive part.
 
 The Python that turns the logs into parameters is ``python/model_params.py`` with its tests, and
 ``python/model_bench.py`` runs the decks, the model and the comparison.
@@ -206,16 +226,18 @@ phase at 4.92 MHz (about -119 dBc in the note on what limits the held SFDR).
 Against frequency
 -----------------
 
-``make model``'s sweep with the parameters of this run (``doc/runs/sfdr_sweep.csv``) reads the
-model at 111.8 dB at 0.55 MHz, rising to 117.7 dB at 2.89 MHz, where its switch term and its
-compressive term cancel, and falling to 108.9 dB at 4.92 MHz. The transistors, in the bench's own
-pieces at reltol 1e-6, read 118.4 dB at 1.17 MHz, 128.1 dB at 2.42 MHz and 114.6 dB at 4.92 MHz.
-They show the same cancellation, at a lower frequency and deeper, which fits a switch term that is
-too large in the model: the model is 5.6 dB and 11.3 dB pessimistic at the first two points.
+``make model``'s sweep with the parameters of the run above (``doc/runs/sfdr_sweep.csv``) reads
+the model at 116.5 dB at 0.55 MHz, rising to 122.3 dB at 2.89 MHz and falling to 113.6 dB at
+4.92 MHz. The switch term grows with frequency, and its phase turns with it, because the gate
+drive is set by the input at the start of track, 50 ns before the sampling instant; near 2.9 MHz
+it partly cancels the compressive term, whose size and phase do not change. The transistors, in the bench's own pieces at reltol 1e-6, read 118.4 dB at
+1.17 MHz, 128.1 dB at 2.42 MHz and 114.6 dB at 4.92 MHz. The model is 0.9 dB pessimistic at 1.17
+and 4.92 MHz. At 2.42 MHz the transistors cancel deeper, and the model is 6.7 dB pessimistic:
+there the two terms are close to equal and opposite in the transistors, so the figure rests on
+their small difference, which the model does not resolve.
 
 ``make model`` runs the bench at tt, then the transistors at 1.17 and 2.42 MHz in the bench's
 pieces (full scale, reltol 1e-6, header and netlist of the bench's run), and the model alone at
 every odd bin from 0.55 MHz to 4.92 MHz, into ``build/model/sfdr_sweep.csv``. The committed copy in
-``doc/runs/`` was made by that sweep step on the run folder of ``signoff sim signoff/kea_hold.toml
-model --corner tt`` for the circuit of commit c6fb1d8. The CI run of the same circuit wrote the
-same parameter file, to the last digit.
+``doc/runs/`` was made by that sweep step on the model bench's folder of the run that the README
+names, so its parameters are that run's (its first lines name the folder).

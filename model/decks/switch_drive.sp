@@ -15,7 +15,9 @@ rtrk trksrc trk 50
 xdut vdd vss inp inn outp outn outp outn vcm ibias clk trk kea_hold_break
 
 .save v(inp) v(xdut.xopen.xcore.xswp_g) v(xdut.xopen.vcmb)
-.options reltol=1e-4
+* Converged at 1e-5: at tt the curvature read 0.04184, 0.04140 and 0.04143 /V at reltol 1e-4,
+* 1e-5 and 1e-6, and the turn-on share 0.04845, 0.04853 and 0.04856 (see the model note).
+.options reltol=1e-5
 .tran 0.1n 450n
 
 .control
