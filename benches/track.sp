@@ -18,7 +18,9 @@ xdut vdd vss inp inn outp outn vcm ibias clk rst_n test_track ready kea_hold
 
 .save v(inp) v(xdut.xopen.topp) v(xdut.xopen.botp) v(xdut.xopen.topn) v(xdut.xopen.botn) v(xdut.xopen.xcore.xswp_g) v(xdut.xopen.vcmb)
 .options reltol=1e-4
-.tran 0.05n {tstop} {tstart}
+* A step bound of 0.1 ns reads HD3 -130.86 dBc at tt against -131.00 dBc at 0.05 ns, in 60 % of
+* the time.
+.tran 0.1n {tstop} {tstart}
 
 .control
 set num_threads=1
