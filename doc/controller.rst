@@ -69,10 +69,23 @@ extracted.
 Cost in the whole-circuit benches
 ---------------------------------
 
-The controller's 548 transistors come on top of about 210 in the analog blocks. ``track`` at tt
-took about 6 minutes of one core with it, against 2.5 without (two runs side by side on a loaded
-machine). ``tran`` at reltol 1e-5 took 11 to 12 minutes of one core without it; with it, none of
-the five corners of the CI run of commit c6fb1d8 had finished after 90 minutes of wall time and
-72 minutes of one core each, and signoff stopped them. ``tran`` therefore runs without the
-controller, with TRK held low as the controller holds it after reset. That leaves the controller
-out of one whole-circuit bench where the specification wants it, which stands in the pending list.
+The controller's 548 transistors come on top of about 210 in the analog blocks, and the kit's
+device cards give them 2900 more circuit equations (4088 against 1196). They hardly add time
+steps: in a run of 6.5 periods of ``tran`` at tt and reltol 1e-5 ngspice accepted 11231 time points
+with the controller and 11102 without, in 41166 and 39997 Newton iterations. Each step costs five
+times as much: 157 s of device evaluation against 31 s, 212 s of analysis against 45 s. The KLU
+solver took less than a tenth off that, and the bypass of quiet devices (an option that changes
+the solution) a third; neither makes it affordable.
+
+``tran`` at reltol 1e-5 takes 11 to 12 minutes of one core without the controller. With it, none
+of the five corners of the CI run of commit c6fb1d8 had finished after 90 minutes of wall time and
+72 minutes of one core each, and signoff stopped them; that alone would put CI near two hours,
+against the 30 minutes it aims at. ``track`` takes about 5 minutes of one core with it, and
+``startup`` about 4 (18 before its time step was bounded at 0.5 ns instead of 0.1 ns, which reads
+the same start-up and READY times).
+
+In ``tran`` the controller does not act: after reset it holds TRK low through the whole record,
+and its flops only take the clock. ``tran`` therefore runs without it, with TRK held low through
+50 ohm as the controller holds it, and so do ``step``, ``offset``, ``stress`` and the model's
+decks. It is in ``track`` and ``startup``, where it acts: it passes TEST_TRACK on while CLK is
+low, and it raises READY after the start-up count.

@@ -14,3 +14,9 @@ from an undriven source node. Neither has a DC path, so the operating point is s
 **Fix.** The harness keeps only the reset source, which is driven. The READY load and the
 TEST_TRACK resistor sit in the decks that instantiate ``kea_hold`` with its controller
 (``track`` and ``startup``), beside their own TEST_TRACK source.
+
+The TRK resistor had the same fault the other way round. The harness drove TRK through 50 ohm from
+a node that only the open-loop decks drive, so in ``track`` and ``startup``, which instantiate
+``kea_hold`` with TRK inside it, the resistor hung between two undriven nodes. Their operating
+point failed ("singular matrix: check node trksrc"), and the run went on only through ngspice's
+transient operating point. The resistor now sits in each deck that drives TRK.
