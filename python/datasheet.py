@@ -61,6 +61,14 @@ ROW_SOURCES = {
     "logic_hold_slack": "OpenROAD",
     "logic_route": "OpenROAD",
 }
+# Rows of benches that simulate no process corner: what their one figure covers
+NO_CORNER = {
+    "logic_bench": "no corner (event-driven)",
+    "logic_reset": "no corner (event-driven)",
+    "logic_setup_slack": "the figure is the worse of ss_100C_1v60 and ff_n40C_1v95",
+    "logic_hold_slack": "the figure is the worse of ss_100C_1v60 and ff_n40C_1v95",
+    "logic_route": "no corner (routing)",
+}
 WHOLE_CIRCUIT = re.compile(r"(?im)^\s*x\S*\s.*\bkea_hold(?:_break|_open)?\s*$")
 
 
@@ -523,6 +531,8 @@ def write_datasheet(args):
     missed = []
     for row in rows:
         summary = summarise(row, values[row["name"]], pending_rows)
+        if row["name"] in NO_CORNER and summary["worst"] == "tt only":
+            summary["worst"] = NO_CORNER[row["name"]]
         lines.append([row_label(row), limit_text(row), summary["typical"], summary["worst"],
                       source_text(row, values[row["name"]], benches), summary["status"]])
         if summary["status"].startswith(("missed", "no value")) and not row.get("stretch") \

@@ -304,3 +304,11 @@ def test_sweep_without_note_fails(tmp_path):
     path.write_text("fin_hz,model_icarus_db,model_verilator_db,transistor_db\n1e6,90,90,\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_sweep(str(path))
+
+
+def test_row_without_corners_says_what_its_figure_covers(tmp_path):
+    assert datasheet.main(project(tmp_path, VALUES + ["logic_bench,tt,0.0,,configured"])) == 0
+    line = table_line((tmp_path / "datasheet.md").read_text(), "logic_bench")
+    assert line.startswith("| logic_bench | at most 0 | 0 | no corner (event-driven) |")
+    # a corner row measured at tt alone still reads "tt only"
+    assert "| power | at most 3.6 mW | 3.098 mW | tt only |" in (tmp_path / "datasheet.md").read_text()
