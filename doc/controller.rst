@@ -30,8 +30,10 @@ kit cells is simulated at transistor level in the ``track`` and ``startup`` benc
 
 We move TRK and READY on the falling edge of CLK, so that neither changes in a hold phase and
 ``clkgen``, which takes TRK only while CLK is low, sees it half a period early. The count advances on
-each rising edge with TRK low and is cleared by reset and by TRK. READY rises after 16 cycles, four
-times the worst start-up that ``startup`` measures (0.395 us, four cycles, at ss_cold). When
+each rising edge with TRK low and is cleared by reset and by TRK. READY rises after 16 cycles. The
+worst start-up that ``startup`` measures is 0.495 us (five cycles, ff_hot) in the CI run that the
+README names and 0.595 us (six cycles) at the crossed corners, so the count is at least 2.7 times
+as long, and ``ready_margin_us`` reads at least 1.41 us at the sign-off corners. When
 TEST_TRACK ends, READY therefore stays low until the full count has run again. The design holds 11
 flops.
 
@@ -84,8 +86,13 @@ against the 30 minutes it aims at. ``track`` takes about 5 minutes of one core w
 ``startup`` about 4 (18 before its time step was bounded at 0.5 ns instead of 0.1 ns, which reads
 the same start-up and READY times).
 
-In ``tran`` the controller does not act: after reset it holds TRK low through the whole record,
-and its flops only take the clock. ``tran`` therefore runs without it, with TRK held low through
-50 ohm as the controller holds it, and so do ``step``, ``offset``, ``stress`` and the model's
-decks. It is in ``track`` and ``startup``, where it acts: it passes TEST_TRACK on while CLK is
-low, and it raises READY after the start-up count.
+In ``tran`` the controller does not act: after reset it holds TRK low through the whole record, and
+its flops only take the clock. One ``tran`` run at tt with it, outside CI, on the netlists of commit
+53fe9f1, whose circuit is that of the recorded CI run of 75e2765 (reltol 1e-5, the bench's deck with
+the controller's pins and READY load), took 75 minutes of one core against 14.5 for the same deck
+without it, run beside it, and read an SFDR of 111.45 dB against 111.67 dB and a power of 3.104 mW
+against 3.099 mW. At this reltol the tt figure is not converged (it converges at 114.6 dB), so the
+0.2 dB between the two is within the solver's error. ``tran`` therefore runs without it, with TRK
+held low through 50 ohm as the controller holds it, and so do ``step``, ``offset``, ``stress`` and
+the model's decks. It is in ``track`` and ``startup``, where it acts: it passes TEST_TRACK on while
+CLK is low, and it raises READY after the start-up count.

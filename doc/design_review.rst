@@ -86,8 +86,9 @@ at which the sign-off runs it.
    * - L4
      - READY after a fixed count was not tied to the measured start-up.
      - Medium
-     - READY rises 16 cycles after reset is released, four times the worst start-up of 4 cycles
-       (0.395 us at ss_cold).
+     - READY rises 16 cycles after reset is released, at least 2.7 times the worst start-up (5
+       cycles, 0.495 us at ff_hot, in the CI run that the README names; 6 cycles at the crossed
+       corners).
      - ``startup``: ``settle_us``, ``ready_us`` and ``ready_margin_us`` (READY time less settle
        time) at every corner with the routed controller; ``logic``: ``failures``.
    * - C1

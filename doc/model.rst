@@ -54,13 +54,13 @@ Eq. 14 and sets the switch's HD3 in normal operation. Like Eq. 14 it grows 6 dB 
 of the input frequency and 12 dB for each doubling of the amplitude.
 
 The paper's Ron = 1/(K (Vgs - Vth)) also overstates how strongly Ron follows the gate. The device
-deck reads Ron 50 mV either side of the quiescent Vgs: at tt it falls by 50.7 ohm/V, where
-r0/(Vgs - Vth) gives 88.4 ohm/V. Source and drain resistance, velocity saturation and mobility
-degradation make a part of Ron that does not follow the gate. The model writes it as a series
-part, Ron = Rs + 1/(K (Vgs - Vth)), with Rs = 35.6 of the 83.2 ohm at tt, so that Ron and its
-slope at the quiescent point are the device's. The switch's HD3 then scales with the channel's
-share of Ron, 57 %, which takes 4.8 dB off it: -116.8 dBc at tt and 4.92 MHz, against -111.9
-with the paper's form (model alone, compression off, parameters of the run below).
+deck reads Ron 50 mV either side of the quiescent Vgs: at tt it falls by 50.7 ohm/V, where r0/(Vgs -
+Vth) gives 88.4 ohm/V. Source and drain resistance, velocity saturation and mobility degradation
+make a part of Ron that does not follow the gate. The model writes it as a series part, Ron = Rs +
+1/(K (Vgs - Vth)), with Rs = 35.6 of the 83.2 ohm at tt, so that Ron and its slope at the quiescent
+point are the device's. The switch's HD3 then scales with the channel's share of Ron, 57 %, which
+takes 4.8 dB off it: -116.8 dBc at tt and 4.92 MHz, against -111.9 with the paper's form (model
+alone, compression off, parameters of the bench run at commit 6ace0ba below).
 
 Note that Eq. 9 of the paper counts the second derivative of Vth where Eq. 8 needs its Taylor
 coefficient, so Eq. 14 as printed weights the V2 and Cgg terms twice. The model uses the Taylor
@@ -108,8 +108,8 @@ in the same run. None is typed in.
    * - ``offset``
      - ``benches/offset.sp`` (the run's own mismatch sample)
 
-Each deck was run once more at the next tighter reltol, at tt on the netlist of the run above,
-outside the bench:
+Each deck was run once more at the next tighter reltol, at tt on the netlist of the bench run at
+commit 6ace0ba (below), outside the bench:
 
 .. list-table::
    :header-rows: 1
@@ -131,8 +131,8 @@ outside the bench:
      - cubic -1.627e-5 /V^2
      - 1e-7: -1.595e-5 /V^2
 
-``switch_drive`` ran at 1e-4 in the run above and was moved to 1e-5, which changes the switch
-term by 0.1 dB. The cubic of ``hold_transfer`` moves by 2 %, or 0.2 dB on the compressive part.
+``switch_drive`` ran at 1e-4 in that run and was moved to 1e-5, which changes the switch term by 0.1
+dB. The cubic of ``hold_transfer`` moves by 2 %, or 0.2 dB on the compressive part.
 
 The Python that turns the logs into parameters is ``python/model_params.py`` with its tests, and
 ``python/model_bench.py`` runs the decks, the model and the comparison.
@@ -159,10 +159,12 @@ third harmonic fell only 5.3 dB at half scale.
 Result at tt
 ------------
 
-The row is met. In the bench's run ``signoff sim signoff/kea_hold.toml model --corner tt --out
-build/lead/model6`` at commit 6ace0ba (circuit of c6fb1d8) the model reads 113.65 dB in Icarus and
-Verilator alike, and the transistors 114.58 dB, whose third harmonic falls by 9.6 dB at half
-scale, so the difference is 0.93 dB against the 3 dB of the ``model_agreement`` row.
+The row is met. In the CI run that the README names (commit 75e2765) the model reads 113.69 dB in
+Icarus and Verilator alike, and the transistors 114.58 dB, whose third harmonic falls by 9.6 dB at
+half scale, so the difference is 0.89 dB against the 3 dB of the ``model_agreement`` row. ``make
+model`` on a fresh clone of commit 7433d4b read the same figures. The split below comes from the
+bench's run ``signoff sim signoff/kea_hold.toml model --corner tt --out build/lead/model6`` at commit
+6ace0ba, with ``switch_drive`` still at reltol 1e-4, where the model read 113.65 dB.
 
 The note on what limits the held SFDR splits the transistors' HD3 at tt into a part in quadrature
 with the signal (-116.5 dBc at 4.92 MHz, falling about 10 dB at 1.17 MHz) and a compressive part
@@ -226,18 +228,19 @@ phase at 4.92 MHz (about -119 dBc in the note on what limits the held SFDR).
 Against frequency
 -----------------
 
-``make model``'s sweep with the parameters of the run above (``doc/runs/sfdr_sweep.csv``) reads
-the model at 116.5 dB at 0.55 MHz, rising to 122.3 dB at 2.89 MHz and falling to 113.6 dB at
-4.92 MHz. The switch term grows with frequency, and its phase turns with it, because the gate
-drive is set by the input at the start of track, 50 ns before the sampling instant; near 2.9 MHz
-it partly cancels the compressive term, whose size and phase do not change. The transistors, in the bench's own pieces at reltol 1e-6, read 118.4 dB at
-1.17 MHz, 128.1 dB at 2.42 MHz and 114.6 dB at 4.92 MHz. The model is 0.9 dB pessimistic at 1.17
-and 4.92 MHz. At 2.42 MHz the transistors cancel deeper, and the model is 6.7 dB pessimistic:
-there the two terms are close to equal and opposite in the transistors, so the figure rests on
-their small difference, which the model does not resolve.
+``make model``'s sweep (``doc/runs/sfdr_sweep.csv``, made on a fresh clone of commit 7433d4b, whose
+model parameters are those of the CI run to the last digit) reads the model at 116.5 dB at 0.55
+MHz, rising to 122.2 dB at 2.89 MHz and falling to 113.7 dB at 4.92 MHz. The switch term grows with
+frequency, and its phase turns with it, because the gate drive is set by the input at the start of
+track, 50 ns before the sampling instant; near 2.9 MHz it partly cancels the compressive term, whose
+size and phase do not change. The transistors, in the bench's own pieces at reltol 1e-6, read
+118.4 dB at 1.17 MHz, 128.1 dB at 2.42 MHz and 114.6 dB at 4.92 MHz. The model is 0.9 dB
+pessimistic at 1.17 and 4.92 MHz. At 2.42 MHz the transistors cancel deeper, and the model is 6.7
+dB pessimistic: there the two terms are close to equal and opposite in the transistors, so the
+figure rests on their small difference, which the model does not resolve.
 
 ``make model`` runs the bench at tt, then the transistors at 1.17 and 2.42 MHz in the bench's
 pieces (full scale, reltol 1e-6, header and netlist of the bench's run), and the model alone at
 every odd bin from 0.55 MHz to 4.92 MHz, into ``build/model/sfdr_sweep.csv``. The committed copy in
-``doc/runs/`` was made by that sweep step on the model bench's folder of the run that the README
-names, so its parameters are that run's (its first lines name the folder).
+``doc/runs/`` is the one that ``make model`` wrote on the fresh clone named above (its first lines
+name the bench folder and the commit).

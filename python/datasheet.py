@@ -520,8 +520,9 @@ def write_datasheet(args):
     corner_list = "; ".join(corner_text(corner) for corner in config["corner"])
     verdict = f", which ended {run['verdict']}" if "verdict" in run else ""
     minutes = f" in {run['minutes']:.0f} minutes" if "minutes" in run else ""
+    note = f" {run['note'][:1].upper()}{run['note'][1:]}." if "note" in run else ""
     out += [f"Every figure below comes from one run of `{run['command']}` on commit {run['commit']}"
-            f"{minutes}{verdict}. Typical is tt. The worst is taken over the sign-off corners: "
+            f"{minutes}{verdict}.{note} Typical is tt. The worst is taken over the sign-off corners: "
             f"{corner_list}. A row limited to fewer corners says so.", "",
             "In the source column, \"extracted core\" means the whole circuit with the drawn core "
             "(input switches, sampling capacitors, bottom-plate switches) simulated from its "
@@ -586,8 +587,8 @@ def write_datasheet(args):
 
     out += ["", "## SFDR against frequency", "",
             "The real-number model runs the SFDR sweep in Icarus and Verilator. Transistor points are "
-            "whole-circuit tran runs at tt with the extracted core. The sweep was made by: "
-            + " ".join(notes), "",
+            "whole-circuit tran runs at tt with the extracted core. The sweep file's header: "
+            + "; ".join(notes) + ".", "",
             f"![SFDR against input frequency]({image['sfdr']})", ""]
     sweep_lines = [[f"{fin / 1e6:.6g}", f"{icarus:.1f}", f"{verilator:.1f}",
                     "not run" if transistor is None else f"{transistor:.1f}"]

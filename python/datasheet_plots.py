@@ -59,12 +59,15 @@ def logged_figure(folder, name):
 def figure(title, caption, rows=1):
     fig, axes = plt.subplots(rows, 1, figsize=(6, 4), dpi=100, sharex=True, squeeze=False)
     fig.suptitle(title, fontsize=10)
-    fig.text(0.01, 0.01, textwrap.fill(caption, 150), fontsize=6, color="0.3")
+    # about 115 characters of 6 pt text fit across the 6 inch figure
+    lines = textwrap.wrap(caption, 115)
+    fig.text(0.01, 0.01, "\n".join(lines), fontsize=6, color="0.3")
+    fig.caption_lines = len(lines)
     return fig, axes[:, 0]
 
 
 def save(fig, path):
-    fig.tight_layout(rect=(0, 0.06, 1, 1))
+    fig.tight_layout(rect=(0, 0.035 + 0.025 * getattr(fig, "caption_lines", 1), 1, 1))
     fig.savefig(path)
     plt.close(fig)
 
@@ -196,7 +199,7 @@ def plot_sweep(sweep_path, path):
     notes, points = datasheet.read_sweep(sweep_path)
     points = np.array([[value if value is not None else np.nan for value in point] for point in points])
     fin = points[:, 0] / 1e6
-    fig, (axis,) = figure("SFDR against input frequency", "Model sweep: " + " ".join(notes))
+    fig, (axis,) = figure("SFDR against input frequency", "Model sweep: " + "; ".join(notes))
     axis.plot(fin, points[:, 1], "-", color="tab:blue", linewidth=1, label="model, Icarus")
     axis.plot(fin, points[:, 2], "--", color="tab:orange", linewidth=1, label="model, Verilator")
     measured = ~np.isnan(points[:, 3])

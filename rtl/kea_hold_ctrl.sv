@@ -1,8 +1,8 @@
 // Forced track and start-up ready control for kea_hold.
 module kea_hold_ctrl #(
-  // The startup bench reads at worst 0.395 us at ss_cold, from the supply reaching its value to the
-  // output common mode staying within 10 mV of VCM. That is 4 periods of CLK, and READY waits four
-  // times as long.
+  // The startup bench reads at worst 0.495 us (ff_hot) over the sign-off corners and 0.595 us over
+  // the crossed corners, from the supply reaching its value to the output common mode staying
+  // within 10 mV of VCM. That is 5 and 6 periods of CLK; READY waits 16, at least 2.7 times as long.
   parameter int READY_CYCLES = 16
 ) (
   input  logic clk,

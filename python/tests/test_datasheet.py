@@ -306,6 +306,15 @@ def test_sweep_without_note_fails(tmp_path):
         datasheet.read_sweep(str(path))
 
 
+def test_run_note_follows_the_run(tmp_path):
+    arguments = project(tmp_path)
+    run = tmp_path / "run.txt"
+    run.write_text(run.read_text() + "note = on a clean clone, 8 cores\n")
+    assert datasheet.main(arguments) == 0
+    text = (tmp_path / "datasheet.md").read_text()
+    assert "`signoff run top.toml` on commit 221ac76, which ended SIGNOFF OPEN. On a clean clone, 8 cores." in text
+
+
 def test_row_without_corners_says_what_its_figure_covers(tmp_path):
     assert datasheet.main(project(tmp_path, VALUES + ["logic_bench,tt,0.0,,configured"])) == 0
     line = table_line((tmp_path / "datasheet.md").read_text(), "logic_bench")

@@ -36,69 +36,52 @@ The datasheet (`doc/datasheet.md`) lists the pins, the operating conditions and 
 
 ## Results
 
-The table below is the last complete CI run, of commit 221ac76, before the controller, the model
-and the resized VCMB replica were added. A whole CI run of the present circuit had not finished
-when this work was handed over, so the datasheet (`make datasheet`) waits for it, and the rows that
-this step added are given after the table from the runs that made them.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 75e2765 with an empty
+HOME, which ran `signoff run` on `signoff/core.toml` and `signoff/kea_hold.toml`; both ended
+`SIGNOFF PASS`. `make test` took 43 minutes of wall time and 282 CPU-minutes (user and system,
+ngspice included) on 8 cores, beside one ngspice run at low priority. The datasheet,
+`doc/datasheet.md`, is written from the same run (`doc/runs/`), and the table below is the same as
+its table. Every bench of the whole circuit
+simulates the drawn core from its extraction (Magic, capacitance only) and the other blocks from
+their schematic netlists with estimated wire loads. The worst column is the worst of tt, ss_cold
+(ss, 1.62 V, 0 C), ss_hot (ss, 1.62 V, 105 C), ff_cold (ff, 1.98 V, 0 C) and ff_hot (ff, 1.98 V,
+105 C), and the stress rows run every corner at 1.98 V. The SFDR at tt reads 2.9 dB low at the
+`tran` bench's reltol of 1e-5: it converges at 114.6 dB, the figure that the model bench compares
+with (see the note on transient convergence). All four planted faults were caught in that run.
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 221ac76 with an
-empty HOME, which ran `signoff run` on `signoff/core.toml` and `signoff/kea_hold.toml`. It took
-38 minutes of wall time and 193 CPU-minutes (user and system, ngspice included) on 8 cores, while
-the `make corners` and `make mc` runs shared the machine at low priority, so the wall time is an
-upper bound. Every bench of the whole circuit simulates the drawn core from its extraction (Magic,
-capacitance only) and the other blocks from their schematic netlists with estimated wire loads.
-`switch_hd3_model` is a figure of the HD3 model, fed by an ngspice sweep of one nfet_01v8 at each
-corner. The worst column is the worst of tt, ss_cold (ss, 1.62 V, 0 C), ss_hot (ss, 1.62 V, 105 C),
-ff_cold (ff, 1.98 V, 0 C) and ff_hot (ff, 1.98 V, 105 C), and the stress rows run every corner at
-1.98 V. The SFDR at tt is still limited by the solver's error and reads low; at ss_hot it is
-converged to about 0.5 dB, and ss_cold, where this run reads the worst figure, was not part of the
-convergence study (see the note on transient convergence). Both planted faults were caught in that
-run.
+| Row | Limit | Typical | Worst (corner) | Source | Status |
+|---|---|---|---|---|---|
+| sfdr | at least 66 dB | 111.7 dB | 95.63 dB (ss_cold) | transistors, extracted core | met |
+| switch_hd3 | at most -78 dBc | -130.9 dBc | -124.7 dBc (ss_cold) | transistors, extracted core | met |
+| settling | at most 0.05 % | 0.0001167 % | 0.0182 % (ss_hot) | transistors, extracted core | met |
+| offset_sigma | at most 2 mV | 1.509 mV (sigma of 30 samples) | tt only | transistors, extracted core | met |
+| noise | at most 200 uV | 155 uV | 196.5 uV (ff_hot) | transistors, extracted core | met |
+| overstress (1.98 V) | at most 1 ns | 0.1424 ns | 0.1799 ns (ss_cold vdd=1.98) | transistors, extracted core | met |
+| power | at most 3.6 mW | 3.099 mW | tt only | transistors, extracted core | met |
+| model_agreement | at most 3 dB | 0.8898 dB | tt only | model in Icarus and Verilator, against the transistors | met |
+| sfdr_stretch | at least 72 dB | 111.7 dB | tt only | transistors, extracted core | met (stretch, gates nothing) |
+| function_tt | 0.98 to 1.01 | 1.001 | tt only | transistors, extracted core | met |
+| function | 0.98 to 1.01 | 1.001 | 1.001 (ff_cold) | transistors, extracted core | met |
+| loop_stability | at least 60 deg | 76.67 deg | 74.67 deg (ff_hot) | transistors, extracted core | met |
+| cm_stability | at least 45 deg | 109.3 deg | 107.9 deg (ss_cold) | transistors, extracted core | met |
+| startup | at most 5 us | 0.395 us | 0.495 us (ff_hot) | transistors, extracted core | met |
+| logic_bench | at most 0 | 0 | no corner (event-driven) | Icarus and Verilator | met |
+| logic_reset | at most 0 | 0 | no corner (event-driven) | Icarus | met |
+| logic_setup_slack | at least 0 ns | 9.39 ns | the figure is the worse of ss_100C_1v60 and ff_n40C_1v95 | OpenROAD | met |
+| logic_hold_slack | at least 0 ns | 0.1028 ns | the figure is the worse of ss_100C_1v60 and ff_n40C_1v95 | OpenROAD | met |
+| logic_route | at most 0 | 0 | no corner (routing) | OpenROAD | met |
+| junction_forward (1.98 V) | at most 300 mV | 239.4 mV | 264.2 mV (ff_cold vdd=1.98) | transistors, extracted core | met |
+| amp_gain | at least 70 dB | 98.85 dB | 91.92 dB (ss_hot) | transistors, extracted core | met |
+| switch_hd3_model | at most -90 dBc | -120 dBc | -114.7 dBc (ss_hot) | model (HD3 equation on an ngspice Vth sweep of nfet_01v8) | met |
+| fold_cm_stability | at least 45 deg | 108.9 deg | 107.1 deg (ff_hot) | transistors, schematic | met |
 
-| Row | Limit | tt | Worst | Status |
-|---|---|---|---|---|
-| sfdr | at least 66 dB | 112.1 dB | 96.44 dB (ss_cold) | met |
-| switch_hd3 | at most -78 dBc | -131.2 dBc | -125.1 dBc (ss_cold) | met |
-| settling | at most 0.05 % | 0.0001167 % | 0.01752 % (ss_hot) | met |
-| offset_sigma | at most 2 mV | 1.509 mV (30 samples) | tt only | met |
-| noise | at most 200 uV | 155 uV | 196.1 uV (ff_hot) | met |
-| overstress (1.98 V) | at most 1 ns | 0.1427 ns | 0.1799 ns (ss_cold) | met |
-| power | at most 3.6 mW | 3.098 mW | tt only | met |
-| model_agreement | at most 3 dB | not built |  | pending |
-| sfdr_stretch | at least 72 dB | 112.1 dB | tt only | met (stretch) |
-| function_tt | 0.98 to 1.01 | 1.001 | tt only | met |
-| function | 0.98 to 1.01 | 1.001 | 1.001 (ff_cold) | met |
-| loop_stability | at least 60 deg | 76.67 deg | 74.66 deg (ff_hot) | met |
-| cm_stability | at least 45 deg | 109.3 deg | 107 deg (ff_cold) | met |
-| startup | at most 5 us | 0.295 us | 0.395 us (ss_cold) | met |
-| logic_bench | at most 0 | not built |  | pending |
-| logic_reset | at most 0 | not built |  | pending |
-| logic_setup_slack | at least 0 ns | not built |  | pending |
-| logic_hold_slack | at least 0 ns | not built |  | pending |
-| logic_route | at most 0 | not built |  | pending |
-| junction_forward (1.98 V) | at most 300 mV | 237.7 mV | 263.9 mV (ff_cold) | met |
-| amp_gain | at least 70 dB | 98.85 dB | 91.92 dB (ss_hot) | met |
-| switch_hd3_model | at most -90 dBc | -120 dBc | -114.7 dBc (ss_hot) | met |
-| fold_cm_stability | at least 45 deg | 108.9 deg | 107.1 deg (ff_hot) | met |
-
-In the table above, the rows below the specification's are the project's own. `amp_gain` is the amplifier budget of the
-design review, `switch_hd3_model` is the sizing check of the switch from the HD3 model,
-`junction_forward` is the largest forward bias of any bulk, well or deep n-well junction at 1.98 V,
-and `fold_cm_stability` is the phase margin of the amplifier's first-stage common-mode loop. Rows
-not met and parts not built yet are listed, each with its reason, in `signoff/pending`, which CI
-prints.
-
-Rows added by this step, on the present circuit:
-
-| Row | Limit | tt | Status | Run |
-|---|---|---|---|---|
-| model_agreement | at most 3 dB | 5.72 dB (model 108.86 dB, transistors 114.58 dB) | missed, pending | `.ci/run` of c6fb1d8 (its `tran` runs timed out, see below) |
-| logic_bench | at most 0 | 0 | met | `signoff sim signoff/kea_hold.toml ... logic flow --corner tt` on the circuit of c6fb1d8 |
-| logic_reset | at most 0 | 0 | met | the same run |
-| logic_setup_slack | at least 0 ns | 9.39 ns | met | the same run |
-| logic_hold_slack | at least 0 ns | 0.10 ns | met | the same run |
-| logic_route | at most 0 | 0 | met | the same run |
-| startup (with the controller) | at most 5 us | 0.395 us, READY 1.5 us later | met | `signoff sim signoff/kea_hold.toml track startup step --corner tt` on the circuit of c6fb1d8 |
+In the table above, the rows below the specification's are the project's own. `amp_gain` is the
+amplifier budget of the design review, `switch_hd3_model` is the sizing check of the switch from the
+HD3 model, `junction_forward` is the largest forward bias of any bulk, well or deep n-well junction
+at 1.98 V, and `fold_cm_stability` is the phase margin of the amplifier's first-stage common-mode
+loop. `model_agreement` compares the model's SFDR at 4.921875 MHz (113.69 dB in Icarus and
+Verilator) with the transistors' in the model bench's own run at reltol 1e-6 (114.58 dB). Rows not
+met and parts not built are listed, each with its reason, in `signoff/pending`, which CI prints.
 
 The drawn core (`make core`) holds both input switches with their boost capacitors, the two 1 pF
 sampling capacitors and the bottom-plate switches, mirror-symmetric about one vertical axis. It is
@@ -164,13 +147,16 @@ failed stands in `signoff/pending`.
   is an estimate from `.noise`: the sampled charge of the islands in track (or kT/(beta Cs) where
   that is larger, because the kit's nfet reads about 12 % under kT/C in triode), and the hold term
   at the output.
-- The `tran` bench runs at reltol 1e-5. At tt that reads 2.6 dB low: the figure converges at
+- The `tran` bench runs at reltol 1e-5. At tt that reads 2.9 dB low: the figure converges at
   114.6 dB (reltol 1e-6, and 114.8 dB at 1e-7), which is what the model bench compares with. At
   ss_hot and ss_cold the 1e-5 figures are converged to within 0.2 dB (see the notes on transient
   convergence and on what limits the held SFDR).
-- The routed controller adds 548 transistors to about 210 in the analog blocks. `track` and
-  `startup` carry it. `tran`, `step`, `offset` and `stress` run the circuit without it, with TRK
-  held low by the bench as the controller holds it after reset.
+- The routed controller adds 548 transistors to about 210 in the analog blocks, and makes each
+  time step five times as costly. `track` and `startup`, where it acts, carry it. In `tran` it
+  does not act (it holds TRK low through the record), and with it one `tran` run takes over 72
+  minutes of one core instead of 12, so `tran`, `step`, `offset` and `stress` run the circuit
+  without it, with TRK held low through 50 ohm as the controller holds it (see the controller
+  note).
 - The kit's standard-cell netlists give no junction areas; the netlist writer adds the estimate that
   the xschem symbols use. The controller's wiring is not extracted.
 - Four planted faults are caught in CI: the sampling p-wells tied to VSS (caught by `overstress`),
@@ -178,9 +164,8 @@ failed stands in `signoff/pending`.
   model's switch parameters and its SFDR, see the patch's note), the sampling p-well taps drawn onto
   the boost capacitors' p-wells (caught by `lvs`), and a controller whose READY count is not
   re-armed after a forced track (caught by the logic bench).
-- `model_agreement` is not met: the model reads 5.7 dB below the transistors at tt, because its
-  switch term is about 5 dB too large (see the model note). It stands in `signoff/pending` with its
-  attempts.
+- `model_agreement` is met at the fourth recorded attempt: the model reads 0.89 dB below the
+  transistors at tt. The model's sweep against frequency and its attempts are in the model note.
 - The recorded `make corners` run finds the noise row missed at ff and fs, 1.62 V, 105 C (212.8 and
   211.5 uV), outside the five sign-off corners. It stands in `signoff/pending`. That run predates
   the controller and the resized VCMB replica.
