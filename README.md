@@ -157,6 +157,12 @@ failed stands in `signoff/pending`.
   minutes of one core instead of 12, so `tran`, `step`, `offset` and `stress` run the circuit
   without it, with TRK held low through 50 ohm as the controller holds it (see the controller
   note).
+- CI takes 43 minutes of wall time on 8 cores, against the 30 minutes that the specification aims
+  at, and is bound by its 282 CPU-minutes: the model bench takes about 75 (its four transistor
+  pieces at reltol 1e-6), `tran` about 65 over five corners, `track`, `loop` and `startup` about
+  25 each, the 30 `offset` samples about 16 (estimates from single runs at tt timed outside CI).
+  `startup` (13.5 to 3.9 CPU-minutes at tt) and `track` (8.1 to 4.9) were made cheaper by bounding
+  their time step less tightly, with the same figures at tt.
 - The kit's standard-cell netlists give no junction areas; the netlist writer adds the estimate that
   the xschem symbols use. The controller's wiring is not extracted.
 - Four planted faults are caught in CI: the sampling p-wells tied to VSS (caught by `overstress`),
