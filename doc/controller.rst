@@ -83,8 +83,8 @@ the solution) a third; neither makes it affordable.
 of the five corners of the CI run of commit c6fb1d8 had finished after 90 minutes of wall time and
 72 minutes of one core each, and signoff stopped them; that alone would put CI near two hours,
 against the 30 minutes it aims at. ``track`` takes about 5 minutes of one core with it, and
-``startup`` about 4 (18 before its time step was bounded at 0.5 ns instead of 0.1 ns, which reads
-the same start-up and READY times).
+``startup`` 3.9 at tt (13.5 before its time step was bounded at 0.5 ns instead of 0.1 ns, which
+reads the same start-up and READY times).
 
 In ``tran`` the controller does not act: after reset it holds TRK low through the whole record, and
 its flops only take the clock. One ``tran`` run at tt with it, outside CI, on the netlists of commit
