@@ -171,7 +171,7 @@ with the signal (-116.5 dBc at 4.92 MHz, falling about 10 dB at 1.17 MHz) and a 
 of about -119 dBc that does not change with frequency. The model carries both:
 
 - The compressive part comes from the static transfer of the whole circuit, whose cubic gives
-  -116.7 dBc at full scale; the model alone with its switch ideal reads -116.7 dBc. The
+  -116.7 dBc at full scale; the model with its switch and its settling ideal reads -116.7 dBc. The
   amplifier's own gain compression (``amp``) accounts for only about -128 dBc of it.
 - The quadrature part is the switch term: -116.8 dBc in the model alone with its compression off,
   against -116.5 dBc in the transistors.
