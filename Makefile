@@ -60,8 +60,14 @@ pytest:
 	python3 -m pytest -q python/tests
 
 # pending rows are printed whatever the verdict
+# The configurations run side by side, each into its own log, printed whole once both have ended.
 signoff: netlist core flow
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/signoff_$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/signoff_$$(basename $$config .toml).log; done; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
 test: pytest signoff
