@@ -309,7 +309,8 @@ def main(argv=None):
     parser.add_argument("--fin", type=float, default=4.921875e6)
     parser.add_argument("--amplitude", type=float, default=0.3)
     parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--jobs", type=int, default=5)
+    # four tran pieces, and hold_transfer beside switch_drive, so that the decks end before the pieces
+    parser.add_argument("--jobs", type=int, default=6)
     commands = parser.add_subparsers(dest="command")
     swept = commands.add_parser("sweep", help="model SFDR over the odd bins of the record")
     swept.add_argument("--bench", required=True, help="run folder of the model bench")

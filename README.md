@@ -162,7 +162,10 @@ failed stands in `signoff/pending`.
   pieces at reltol 1e-6), `tran` about 65 over five corners, `track`, `loop` and `startup` about
   25 each, the 30 `offset` samples about 16 (estimates from single runs at tt timed outside CI).
   `startup` (13.5 to 3.9 CPU-minutes at tt) and `track` (8.1 to 4.9) were made cheaper by bounding
-  their time step less tightly, with the same figures at tt.
+  their time step less tightly, with the same figures at tt. A second clean-clone run, of commit
+  fa3769a with the two signoff configurations side by side, took 46 minutes and 305 CPU-minutes and
+  wrote the same values; in it the model bench ran its decks one after another behind its
+  transistor pieces, which its default of six workers now avoids (not yet timed in a CI run).
 - The kit's standard-cell netlists give no junction areas; the netlist writer adds the estimate that
   the xschem symbols use. The controller's wiring is not extracted.
 - Four planted faults are caught in CI: the sampling p-wells tied to VSS (caught by `overstress`),
