@@ -67,7 +67,7 @@ def figure(title, caption, rows=1):
 
 
 def save(fig, path):
-    fig.tight_layout(rect=(0, 0.035 + 0.025 * getattr(fig, "caption_lines", 1), 1, 1))
+    fig.tight_layout(rect=(0, 0.035 + 0.025 * fig.caption_lines, 1, 1))
     fig.savefig(path)
     plt.close(fig)
 
