@@ -50,11 +50,22 @@ logic:
 	rtl/run_logic.sh build/logic
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# A FIN outside the first Nyquist zone would fold, so it is refused before anything is built.
 FIN ?=
+ifneq ($(filter typ,$(MAKECMDGOALS)),)
+ifneq ($(FIN),)
+FIN_SNAPPED := $(shell python3 python/input_bin.py '$(FIN)')
+ifneq ($(.SHELLSTATUS),0)
+$(error $(FIN_SNAPPED))
+endif
+endif
+endif
 
 .PHONY: typ test pytest signoff
 typ: netlist core flow
-	signoff sim signoff/kea_hold.toml tran --corner tt $(if $(FIN),--at fin=$(FIN))
+	$(if $(FIN),@echo "FIN=$(FIN) snaps to the odd bin at $(FIN_SNAPPED) Hz")
+	signoff sim signoff/kea_hold.toml tran --corner tt $(if $(FIN),--at fin=$(FIN_SNAPPED))
 
 pytest:
 	python3 -m pytest -q python/tests

@@ -19,11 +19,15 @@ vclk clksrc 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.8n 100n)
 vtrk trksrc 0 0
 rtrk trksrc trk 50
 
+* INPUT FREQUENCY AFTER SNAPPING, PRINTED WITH THE FIGURES
+vfin finref 0 {fsig}
+rfin finref 0 1meg
+
 * The controller is left out, with TRK held low as it holds it after reset: with its 548
 * transistors a run took over 72 minutes of one core instead of 12 (see the controller note).
 xdut vdd vss inp inn outp outn outp outn vcm ibias clk trk kea_hold_break
 
-.save v(vdd) v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.xopen.ph1e) i(vdd) v(xdut.xopen.vcmb)
+.save v(finref) v(vdd) v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.xopen.ph1e) i(vdd) v(xdut.xopen.vcmb)
 * At looser tolerances the solver's own error, mostly a third harmonic, sets the SFDR (see the
 * note "Convergence of the transient benches").
 .options reltol=1e-5
@@ -43,6 +47,8 @@ meas tran supply_a avg i(vdd) from=450n to=$&tend
 meas tran supply_v avg v(vdd) from=450n to=$&tend
 let power_mw = -supply_a*supply_v*1e3
 print power_mw
+let fin_hz = v(finref)[0]
+print fin_hz
 wrdata tran.txt v(inp)-v(inn) v(outp)-v(outn) v(clk) v(xdut.xopen.ph1e)
 * batch mode would run the analysis again after this block
 quit
