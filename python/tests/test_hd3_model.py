@@ -10,7 +10,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 import hd3_model  # noqa: E402
 
 
-def sweep_log(vs, vth, scalars=None, chatter=True):
+def sweep_log(vs, vth, scalars=None, chatter=True, share=0.1):
     lines = []
     if chatter:
         lines += ["Circuit: vth of nfet_01v8 against source voltage, bulk at 0",
@@ -18,6 +18,11 @@ def sweep_log(vs, vth, scalars=None, chatter=True):
     header = {"w_um": 20, "l_um": 0.15, "vds": 0.02, "points": len(vs)}
     header.update(scalars or {})
     lines += [f"{name} = {value}" for name, value in header.items()]
+    if share is not None:
+        lines.append("drive_points = 3")
+        for index, vin in enumerate((0.8, 0.9, 1.0)):
+            lines.append(f"drive_vin_{index} = {vin}")
+            lines.append(f"drive_vgate_{index} = {vin + 1.6 - share * (vin - 0.9):.9g}")
     for index, (source, threshold) in enumerate(zip(vs, vth)):
         lines.append(f"vs_{index} = {source:.6g}")
         lines.append(f"vth_{index} = {threshold:.9g}")
@@ -64,19 +69,19 @@ def test_eq14_against_hand_value():
     # 2*pi*5e6 * 1e-12 * 100 * 0.09 / 4 = 7.0686e-5
     # k = 0.1, so 2 * (0.1 + 0.1)^2 / 0.81 - 0.03 / 0.9 = 0.098765 - 0.033333 = 0.065432
     ratio = hd3_model.hd3_ratio(r0=100, cl=1e-12, fin=5e6, amp=0.3, vq=0.9,
-                                cgg=100e-15, cboost=900e-15, v1=0.1, v2=-0.03)
+                                share=0.1, v1=0.1, v2=-0.03)
     assert ratio == pytest.approx(7.0686e-5 * 0.065432, rel=1e-4)
     assert hd3_model.to_dbc(ratio) == pytest.approx(-106.70, abs=0.01)
 
 
 def test_eq14_follow_keeps_only_charge_sharing():
     ratio = hd3_model.hd3_ratio(r0=100, cl=1e-12, fin=5e6, amp=0.3, vq=0.9,
-                                cgg=100e-15, cboost=900e-15, v1=0.0, v2=0.0)
+                                share=0.1, v1=0.0, v2=0.0)
     assert ratio == pytest.approx(7.0686e-5 * 2 * 0.01 / 0.81, rel=1e-4)
 
 
 def test_eq14_sign_of_v1_matters():
-    common = dict(r0=100, cl=1e-12, fin=5e6, amp=0.3, vq=0.9, cgg=100e-15, cboost=900e-15)
+    common = dict(r0=100, cl=1e-12, fin=5e6, amp=0.3, vq=0.9, share=0.1)
     plus = hd3_model.hd3_ratio(**common, v1=0.1, v2=0.0)
     minus = hd3_model.hd3_ratio(**common, v1=-0.05, v2=0.0)
     assert plus == pytest.approx(minus * 16, rel=1e-6)
@@ -85,7 +90,7 @@ def test_eq14_sign_of_v1_matters():
 def test_eq14_rejects_nonsense():
     with pytest.raises(ValueError):
         hd3_model.hd3_ratio(r0=0, cl=1e-12, fin=5e6, amp=0.3, vq=0.9,
-                            cgg=1e-13, cboost=9e-13, v1=0.1, v2=0.0)
+                            share=0.1, v1=0.1, v2=0.0)
 
 
 # PARSING
@@ -141,7 +146,7 @@ def test_command_line_prints_figures(tmp_path, capsys):
     vs, vth = known_curve()
     log = tmp_path / "vth.log"
     log.write_text(sweep_log(vs, vth))
-    code = hd3_model.main([str(log), "--r0", "100", "--cgg", "100e-15", "--cboost", "900e-15",
+    code = hd3_model.main([str(log), "--r0", "100",
                            "--fin", "5e6", "--vq", "0.9"])
     assert code == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -156,14 +161,13 @@ def test_command_line_prints_figures(tmp_path, capsys):
 def test_command_line_fails_on_garbled_log(tmp_path, capsys):
     log = tmp_path / "vth.log"
     log.write_text("w_um = 20\nl_um = 0.15\nvds = 0.02\npoints = 25\nvth_0 = oops\n")
-    code = hd3_model.main([str(log), "--r0", "100", "--cgg", "1e-13", "--cboost", "9e-13"])
+    code = hd3_model.main([str(log), "--r0", "100"])
     assert code != 0
     assert "hd3_grounded_dbc" not in capsys.readouterr().out
 
 
 def test_command_line_fails_on_missing_log(tmp_path):
-    code = hd3_model.main([str(tmp_path / "absent.log"), "--r0", "100", "--cgg", "1e-13",
-                           "--cboost", "9e-13"])
+    code = hd3_model.main([str(tmp_path / "absent.log"), "--r0", "100"])
     assert code != 0
 
 
@@ -171,7 +175,7 @@ def test_command_line_takes_r0_from_the_log(tmp_path, capsys):
     vs, vth = known_curve()
     log = tmp_path / "vth.log"
     log.write_text(sweep_log(vs, vth, {"r0_ohm": 50}))
-    code = hd3_model.main([str(log), "--cgg", "100e-15", "--cboost", "900e-15", "--fin", "5e6",
+    code = hd3_model.main([str(log), "--fin", "5e6",
                            "--vq", "0.9"])
     assert code == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -184,7 +188,7 @@ def test_command_line_fails_without_any_r0(tmp_path):
     vs, vth = known_curve()
     log = tmp_path / "vth.log"
     log.write_text(sweep_log(vs, vth))
-    assert hd3_model.main([str(log), "--cgg", "1e-13", "--cboost", "9e-13", "--vq", "0.9"]) != 0
+    assert hd3_model.main([str(log), "--vq", "0.9"]) != 0
 
 
 def test_command_line_takes_vq_from_the_log(tmp_path, capsys):
@@ -192,7 +196,7 @@ def test_command_line_takes_vq_from_the_log(tmp_path, capsys):
     vs, vth = known_curve(vq=0.81)
     log = tmp_path / "vth.log"
     log.write_text(sweep_log(vs, vth, {"r0_ohm": 100, "vq": 0.81}))
-    code = hd3_model.main([str(log), "--cgg", "100e-15", "--cboost", "900e-15", "--fin", "5e6"])
+    code = hd3_model.main([str(log), "--fin", "5e6"])
     assert code == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["vq_v"]) == pytest.approx(0.81)
@@ -206,4 +210,50 @@ def test_command_line_fails_without_any_vq(tmp_path):
     vs, vth = known_curve()
     log = tmp_path / "vth.log"
     log.write_text(sweep_log(vs, vth, {"r0_ohm": 100}))
-    assert hd3_model.main([str(log), "--cgg", "1e-13", "--cboost", "9e-13"]) != 0
+    assert hd3_model.main([str(log)]) != 0
+
+
+# SHARE FROM THE GATE DRIVE
+
+def test_share_is_the_fall_of_the_drive():
+    vin = np.array([0.8, 0.9, 1.0])
+    assert hd3_model.drive_share(vin, vin + 1.6 - 0.05 * (vin - 0.9)) == pytest.approx(0.05)
+    assert hd3_model.drive_share(vin[::-1], (vin + 1.6 - 0.05 * (vin - 0.9))[::-1]) == \
+        pytest.approx(0.05)
+
+
+def test_share_rejects_a_rising_drive():
+    vin = np.array([0.8, 0.9, 1.0])
+    with pytest.raises(ValueError, match="outside"):
+        hd3_model.drive_share(vin, vin + 1.6 + 0.05 * (vin - 0.9))
+
+
+def test_share_rejects_points_that_do_not_span():
+    with pytest.raises(ValueError):
+        hd3_model.drive_share([0.9, 0.9], [2.5, 2.5])
+
+
+def test_command_line_uses_the_measured_share(tmp_path, capsys):
+    vs, vth = known_curve()
+    log = tmp_path / "vth.log"
+    log.write_text(sweep_log(vs, vth, share=0.05))
+    assert hd3_model.main([str(log), "--r0", "100", "--fin", "5e6", "--vq", "0.9"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["share_k"]) == pytest.approx(0.05, rel=1e-4)
+    assert float(figures["hd3_follow_dbc"]) == pytest.approx(
+        20 * math.log10(7.0686e-5 * 2 * 0.0025 / 0.81), abs=0.02)
+
+
+def test_command_line_fails_without_drive_points(tmp_path):
+    vs, vth = known_curve()
+    log = tmp_path / "vth.log"
+    log.write_text(sweep_log(vs, vth, share=None))
+    assert hd3_model.main([str(log), "--r0", "100", "--vq", "0.9"]) != 0
+
+
+def test_parse_rejects_a_missing_drive_point():
+    vs, vth = known_curve()
+    text = sweep_log(vs, vth)
+    lines = [line for line in text.splitlines() if not line.startswith("drive_vgate_1")]
+    with pytest.raises(ValueError):
+        hd3_model.parse_sweep("\n".join(lines))
