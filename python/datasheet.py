@@ -7,6 +7,8 @@ import re
 import sys
 import tomllib
 
+import spec_rows
+
 VALUE_HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = ("schematic", "configured", "layout")
 SWEEP_HEADER = ["fin_hz", "model_icarus_db", "model_verilator_db", "transistor_db"]
@@ -72,41 +74,15 @@ NO_CORNER = {
 WHOLE_CIRCUIT = re.compile(r"(?im)^\s*x\S*\s.*\bkea_hold(?:_break|_open)?\s*$")
 
 
-class DatasheetError(Exception):
-    pass
+DatasheetError = spec_rows.RowError
+read_toml = spec_rows.read_toml
+load_config = spec_rows.load_config
+parse_number = spec_rows.parse_number
+margin = spec_rows.margin
+limit_text = spec_rows.limit_text
 
 
 # INPUTS
-
-def read_toml(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DatasheetError(f"cannot read {path}: {error}") from None
-
-
-def load_config(path):
-    """The [[spec]], [[corner]], [[bench]] and [[fault]] entries of a configuration and its includes."""
-    merged = {"spec": [], "corner": [], "bench": [], "fault": []}
-    seen = set()
-
-    def visit(name):
-        if name in seen:
-            return
-        seen.add(name)
-        table = read_toml(name)
-        includes = table.get("include", [])
-        for included in [includes] if isinstance(includes, str) else includes:
-            visit(included)
-        for key in merged:
-            merged[key].extend(table.get(key, []))
-
-    visit(path)
-    if not merged["spec"]:
-        raise DatasheetError(f"{path} holds no [[spec]] rows")
-    return merged
-
 
 def read_lines(path):
     try:
@@ -115,15 +91,6 @@ def read_lines(path):
     except OSError as error:
         raise DatasheetError(f"cannot read {path}: {error}") from None
 
-
-def parse_number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise DatasheetError(f"{where}: unreadable number {text!r}") from None
-    if not math.isfinite(value):
-        raise DatasheetError(f"{where}: {text!r} is not a finite number")
-    return value
 
 
 def split_where(where):
@@ -283,28 +250,10 @@ def made_by(paragraph, path):
 
 # FIGURES
 
-def margin(row, value):
-    distances = []
-    if "min" in row:
-        distances.append(value - row["min"])
-    if "max" in row:
-        distances.append(row["max"] - value)
-    if not distances:
-        raise DatasheetError(f"row {row['name']} has no bound")
-    return min(distances)
-
 
 def number_text(value, unit):
     return f"{value:.4g} {unit}".strip()
 
-
-def limit_text(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    if "min" in row and "max" in row:
-        return f"{row['min']:g} to {row['max']:g}{unit}"
-    if "min" in row:
-        return f"at least {row['min']:g}{unit}"
-    return f"at most {row['max']:g}{unit}"
 
 
 def row_label(row):

@@ -6,71 +6,23 @@ import re
 import sys
 import tomllib
 
+import spec_rows
+
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SAMPLE_FOLDER = re.compile(r"^(\w+?)_sample_(\d+)$")
 
 
-class ReportError(Exception):
-    pass
+ReportError = spec_rows.RowError
+parse_number = spec_rows.parse_number
+margin = spec_rows.margin
+limit_text = spec_rows.limit_text
 
 
 def load_config(path):
     """The [[spec]] rows of a configuration and of every file it includes, in order, and the
     names of the cells that it simulates from a layout."""
-    rows = []
-    drawn = []
-    seen = set()
-
-    def visit(name):
-        if name in seen:
-            return
-        seen.add(name)
-        try:
-            with open(name, "rb") as handle:
-                table = tomllib.load(handle)
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise ReportError(f"cannot read {name}: {error}") from None
-        includes = table.get("include", [])
-        for included in [includes] if isinstance(includes, str) else includes:
-            visit(included)
-        rows.extend(table.get("spec", []))
-        drawn.extend(cell["name"] for cell in table.get("cell", []) if cell.get("layout"))
-
-    visit(path)
-    if not rows:
-        raise ReportError(f"{path} holds no [[spec]] rows")
-    return rows, drawn
-
-
-def margin(row, value):
-    """Distance to the nearer bound, negative when the value misses the row."""
-    distances = []
-    if "min" in row:
-        distances.append(value - row["min"])
-    if "max" in row:
-        distances.append(row["max"] - value)
-    if not distances:
-        raise ReportError(f"row {row['name']} has no bound")
-    return min(distances)
-
-
-def limit_text(row):
-    unit = f" {row['unit']}" if row.get("unit") else ""
-    if "min" in row and "max" in row:
-        return f"{row['min']:g} to {row['max']:g}{unit}"
-    if "min" in row:
-        return f"at least {row['min']:g}{unit}"
-    return f"at most {row['max']:g}{unit}"
-
-
-def parse_number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ReportError(f"unreadable value {text!r} in {where}") from None
-    if not math.isfinite(value):
-        raise ReportError(f"value {text!r} is not finite in {where}")
-    return value
+    merged = spec_rows.load_config(path)
+    return merged["spec"], [cell["name"] for cell in merged["cell"] if cell.get("layout")]
 
 
 def read_values(path):
