@@ -84,25 +84,40 @@ signoff: netlist core flow
 test: pytest signoff
 
 # CORNER AND MISMATCH SWEEPS
-# Outside signoff/, so CI does not run them. Each takes the whole machine: start it in the background.
-CORNER_LIST := tt ss_cold ss_hot ff_cold ff_hot tt_1v62_0c tt_1v62_105c tt_1v98_0c tt_1v98_105c \
-  ss_1v98_0c ss_1v98_105c ff_1v62_0c ff_1v62_105c sf_1v62_0c sf_1v62_105c sf_1v98_0c sf_1v98_105c \
-  fs_1v62_0c fs_1v62_105c fs_1v98_0c fs_1v98_105c
+# Outside signoff/, so CI does not run them. make corners runs the sign-off corners and every point
+# of sweep/corners.toml: the rest of the supply and temperature box, the passives crossed with the
+# transistors, and every passive corner at 1.62 V and 105 C. BENCHES picks some of its benches.
+SWEEP_BENCHES := tran track step noise stress loop startup amp vth ota_cm
+CORNER_LIST := tt ss_cold ss_hot ff_cold ff_hot \
+  $(shell sed -n 's/^name = "\([a-z0-9_]*\)".*/\1/p' sweep/corners.toml | grep -v '^kea_hold')
 empty :=
 comma := ,
 CORNERS := $(subst $(empty) $(empty),$(comma),$(strip $(CORNER_LIST)))
-SWEEP_BENCHES := tran track step noise stress loop startup amp vth ota_cm
-COMMIT = $(shell git describe --always --dirty)
+BENCHES ?= $(SWEEP_BENCHES)
+ifneq ($(filter corners,$(MAKECMDGOALS)),)
+ifneq ($(filter-out $(SWEEP_BENCHES),$(BENCHES)),)
+$(error BENCHES holds $(filter-out $(SWEEP_BENCHES),$(BENCHES)), not among $(SWEEP_BENCHES))
+endif
+ifeq ($(strip $(BENCHES)),)
+$(error BENCHES is empty; give some of $(SWEEP_BENCHES))
+endif
+endif
 JOBS ?= 8
+ifneq ($(filter corners mc,$(MAKECMDGOALS)),)
+ifeq ($(shell echo '$(JOBS)' | grep -qxE '[1-9][0-9]*' && echo ok),)
+$(error JOBS=$(JOBS) is not a positive whole number of parallel runs)
+endif
+endif
+COMMIT = $(shell git describe --always --dirty)
 NOTE ?=
 
 .PHONY: corners mc
 corners: netlist core flow
 	@mkdir -p build; start=$$(date +%s); \
-	signoff sim sweep/corners.toml $(SWEEP_BENCHES) --corner $(CORNERS) -j $(JOBS) --out build/corners \
+	signoff sim sweep/corners.toml $(BENCHES) --corner $(CORNERS) -j $(JOBS) --out build/corners \
 	  > build/corners.log 2>&1; \
 	python3 python/sweep_report.py corners --out build/corners --config sweep/corners.toml \
-	  --corners $(CORNERS) --command "make corners" --commit $(COMMIT) --note "$(NOTE)" \
+	  --corners $(CORNERS) --benches "$(BENCHES)" --command "make corners BENCHES=\"$(BENCHES)\"" --commit $(COMMIT) --note "$(NOTE)" \
 	  --seconds $$(( $$(date +%s) - start )) > build/corners.rst && mv build/corners.rst doc/corners.rst
 
 mc: netlist core flow

@@ -27,7 +27,7 @@ rfin finref 0 1meg
 * transistors a run took over 72 minutes of one core instead of 12 (see the controller note).
 xdut vdd vss inp inn outp outn outp outn vcm ibias clk trk kea_hold_break
 
-.save v(finref) v(vdd) v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.xopen.ph1e) i(vdd) v(xdut.xopen.vcmb)
+.save v(finref) v(vdd) v(srcp) v(srcn) v(inp) v(inn) v(outp) v(outn) v(clk) v(xdut.xopen.ph1e) i(vdd) v(xdut.xopen.vcmb)
 * At looser tolerances the solver's own error, mostly a third harmonic, sets the SFDR (see the
 * note "Convergence of the transient benches").
 .options reltol=1e-5
@@ -49,6 +49,19 @@ let power_mw = -supply_a*supply_v*1e3
 print power_mw
 let fin_hz = v(finref)[0]
 print fin_hz
+* input kick at the pins through the 50 ohm sources, in track (CLK low) and in hold
+let pin_step = max(abs(v(inp)-v(srcp)), abs(v(inn)-v(srcn)))
+let clk_low = v(clk) lt v(vdd)/2
+let track_step = pin_step*clk_low
+let hold_step = pin_step*(1-clk_low)
+meas tran kick_v max track_step from=450n to=$&tend
+meas tran hold_kick_v max hold_step from=450n to=$&tend
+let kick_mv = kick_v*1e3
+let kick_ma = kick_v/50*1e3
+let hold_kick_mv = hold_kick_v*1e3
+print kick_mv
+print kick_ma
+print hold_kick_mv
 wrdata tran.txt v(inp)-v(inn) v(outp)-v(outn) v(clk) v(xdut.xopen.ph1e)
 * batch mode would run the analysis again after this block
 quit

@@ -13,7 +13,9 @@ Crossings
 ---------
 
 Each crossing sits at a supply and temperature where its transistor corner reads a worst figure
-of the sign-off or of the corner sweep. The configuration is ``sweep/crossed.toml``.
+of the sign-off or of the corner sweep. The run below used a configuration of its own,
+``sweep/crossed.toml``; the same eight crossings are now points of ``sweep/corners.toml``, which
+``make corners`` runs.
 
 .. list-table::
    :header-rows: 1

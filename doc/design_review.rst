@@ -165,8 +165,9 @@ at which the sign-off runs it.
      - Solver settings chosen per bench by convergence: ``tran`` at reltol 1e-5 with a 0.1 ns
        largest step, ``step`` at 1e-5, ``track`` and ``offset`` at 1e-4. At ss_hot, the corner that
        sets the row, the SFDR is converged to about 0.5 dB. At the other corners the solver's error
-       still sets it, so their figures are lower than the circuit's and conservative. No affordable
-       setting converges at tt (118 dB at 1e-6, still moving).
+       still sets it, so their figures are lower than the circuit's and conservative. The present
+       circuit converges at tt at reltol 1e-6 (114.61 dB, and 114.79 dB at 1e-7), the figure that
+       the model bench compares with.
      - The convergence table in the note on transient convergence.
    * - R7
      - Every deck repeated the supply, bias, VCM, source impedances, loads and settled start, and two

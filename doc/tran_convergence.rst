@@ -69,10 +69,11 @@ We found the following.
   because reltol times the node voltages (about 9 uV) is still larger than vntol.
 - Every step of a decade in reltol roughly doubles the CPU time, since the step control tightens
   with it.
-- At tt the circuit's own spurs lie below what any affordable setting resolves. SFDR rises from
-  87 dB at reltol 1e-3 to 102 dB, 113 dB and 118 dB at 1e-4, 1e-5 and 1e-6 (circuits B to D),
-  and the last step still moves it by 5 dB. The converged figure at tt is therefore above 118 dB,
-  and 1e-6 costs about 21 minutes of one core.
+- On circuits B to D the tt figure was not resolved by any affordable setting. SFDR rose from
+  87 dB at reltol 1e-3 to 102 dB, 113 dB and 118 dB at 1e-4, 1e-5 and 1e-6, and the last step
+  still moved it by 5 dB. 1e-6 costs about 21 minutes of one core. The present circuit converges
+  at tt: 114.61 dB at reltol 1e-6 and 114.79 dB at 1e-7 (see the note on what limits the held
+  SFDR), so its 1e-5 figure in CI reads about 3 dB low.
 - At ss_hot the held HD3 of the present circuit is about -105 dBc, above the solver's error at
   reltol 1e-5. On the drawn core with a largest step of 0.5 ns, reltol 1e-4, 1e-5 and 1e-6 give
   102.06 dB, 104.85 dB and 104.88 dB, so reltol has converged at 1e-5 (0.03 dB) and not at 1e-4
@@ -89,8 +90,9 @@ We found the following.
   circuit's HD3 and the solver's error are about equal, the looser setting can read high, so a
   figure is trusted only where the next tighter setting confirms it.
 
-No setting that CI can afford brings every figure within 0.5 dB of the next tighter one. reltol
-1e-6 costs about 21 minutes of one core and still moves the tt figure by 5 dB. We chose reltol
+No setting that CI can afford brings every figure within 0.5 dB of the next tighter one. On
+circuits B to D reltol 1e-6 cost about 21 minutes of one core and still moved the tt figure by
+5 dB. We chose reltol
 1e-5 with a largest step of 0.1 ns for ``tran``:
 
 - reltol 1e-5 is the loosest setting at which the ss_hot figure, the one that the SFDR row

@@ -387,7 +387,7 @@ def corners_section(path):
         missed = [corner for corner, cell in zip(corners, cells) if "missed" in cell]
         empty = [corner for corner, cell in zip(corners, cells) if "no value" in cell]
         if len(empty) == len(corners):
-            where = "no value at any corner"
+            where = "no value at any corner: no run of its bench gave one in that sweep"
         else:
             parts = []
             if missed:

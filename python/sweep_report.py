@@ -50,15 +50,26 @@ def read_values(path):
     return values
 
 
-def cell(row, value, worst):
+def cell(row, value, worst, judged=True):
+    if not judged:
+        return "not judged here"
     if value is None:
-        return "no value"
+        return "no value (the run gave none)"
     text = f"{value:.4g}"
     if margin(row, value) < 0:
         text += " (missed)"
     if worst:
         text = f"**{text}**"
     return text
+
+
+def row_bench(row):
+    return row["figure"].split(".", 1)[0]
+
+
+def judged_corners(row, corners):
+    """The corners of the sweep at which a row holds: all, or those that the row names."""
+    return [corner for corner in corners if corner in row.get("corners", corners)]
 
 
 def list_table(header, lines):
@@ -69,33 +80,46 @@ def list_table(header, lines):
     return out
 
 
-def corners_report(rows, values, corners, heading):
-    """Each row against each corner, with its worst corner marked and every miss named."""
+def corners_report(rows, values, corners, heading, benches=None):
+    """Each row against each corner that it holds at, with its worst corner marked and every miss
+    and empty value named. Rows of benches that the sweep did not run are listed apart."""
     rows = [row for row in rows if not row.get("samples")]
+    skipped = [row["name"] for row in rows if benches is not None and row_bench(row) not in benches]
+    rows = [row for row in rows if row["name"] not in skipped]
     summary = []
     worst_of = {}
     for row in rows:
+        own = judged_corners(row, corners)
         found = [(margin(row, values[(row["name"], corner)]), corner)
-                 for corner in corners if (row["name"], corner) in values]
-        absent = [corner for corner in corners if (row["name"], corner) not in values]
-        missed = [corner for corner in corners
+                 for corner in own if (row["name"], corner) in values]
+        absent = [corner for corner in own if (row["name"], corner) not in values]
+        missed = [corner for corner in own
                   if (row["name"], corner) in values and margin(row, values[(row["name"], corner)]) < 0]
         if found:
             worst_margin, worst_corner = min(found)
             worst_of[row["name"]] = worst_corner
             worst_text = f"{values[(row['name'], worst_corner)]:.4g} ({worst_corner})"
+        elif own:
+            worst_text = "no value (no run gave one)"
         else:
-            worst_text = "no value"
-        status = "stretch, gates nothing" if row.get("stretch") else (
-            "missed at " + ", ".join(missed + absent) if missed or absent else "met")
+            worst_text = "not judged (the row holds at " + ", ".join(row["corners"]) + " only)"
+        parts = []
+        if missed:
+            parts.append("missed at " + ", ".join(missed))
+        if absent:
+            parts.append("no value at " + ", ".join(absent))
+        status = "stretch, gates nothing" if row.get("stretch") else ("; ".join(parts) or "met")
         summary.append([row["name"], limit_text(row), worst_text, status])
     lines = [heading, "=" * len(heading), ""]
     lines += list_table(["Row", "Limit", "Worst (corner)", "Status"], summary)
+    if skipped:
+        lines += ["", "Rows of benches that this sweep did not run: " + ", ".join(skipped) + "."]
     lines += ["", "Every figure at every corner, the worst of each row in bold:", ""]
     grid = []
     for corner in corners:
         grid.append([corner] + [cell(row, values.get((row["name"], corner)),
-                                     worst_of.get(row["name"]) == corner) for row in rows])
+                                     worst_of.get(row["name"]) == corner,
+                                     corner in judged_corners(row, corners)) for row in rows])
     lines += list_table(["Corner"] + [row["name"] for row in rows], grid)
     return lines
 
@@ -195,6 +219,7 @@ def main(argv=None):
     parser.add_argument("--out", required=True, help="the sweep's signoff output folder")
     parser.add_argument("--config", required=True)
     parser.add_argument("--corners", help="corner names, with commas between them")
+    parser.add_argument("--benches", help="the benches that the sweep ran, with spaces between them")
     parser.add_argument("--command", required=True, help="the command that made the sweep")
     parser.add_argument("--commit", required=True)
     parser.add_argument("--seconds", type=float, required=True, help="wall time of the sweep")
@@ -207,7 +232,8 @@ def main(argv=None):
             if not args.corners:
                 raise ReportError("--corners is needed for a corner report")
             values = read_values(os.path.join(args.out, "spec", "values.csv"))
-            body = corners_report(rows, values, args.corners.split(","), "Corner sweep")
+            benches = args.benches.split() if args.benches else None
+            body = corners_report(rows, values, args.corners.split(","), "Corner sweep", benches)
         else:
             body = mismatch_report(rows, args.out, "Mismatch sweep")
     except (ReportError, OSError, KeyError, ValueError) as error:

@@ -112,8 +112,32 @@ def test_misses_and_absent_values_are_named(tmp_path):
     rows, _ = sweep_report.load_config(str(configuration(tmp_path)))
     text = "\n".join(sweep_report.corners_report(rows, values, ["a", "b"], "Corners"))
     assert "65.5 (missed)" in text
-    assert "missed at a, b" in text
-    assert "no value" in text
+    assert "missed at a; no value at b" in text
+    assert "no value (the run gave none)" in text
+
+
+def test_a_row_is_judged_only_at_its_own_corners(tmp_path):
+    (tmp_path / "limits.toml").write_text(LIMITS)
+    config = tmp_path / "top.toml"
+    config.write_text('[[spec]]\nname = "power"\nfigure = "tran.power_mw"\nmax = 3.6\n'
+                      'corners = ["a"]\n')
+    values_csv(tmp_path, ["power,a,3.1,mW,schematic"])
+    values = sweep_report.read_values(tmp_path / "spec" / "values.csv")
+    rows, _ = sweep_report.load_config(str(config))
+    text = "\n".join(sweep_report.corners_report(rows, values, ["a", "b"], "Corners"))
+    assert "3.1 (a)" in text and "not judged here" in text
+    assert "no value" not in text and "missed" not in text
+    text = "\n".join(sweep_report.corners_report(rows, values, ["b"], "Corners"))
+    assert "not judged (the row holds at a only)" in text
+
+
+def test_rows_of_benches_not_run_are_listed_apart(tmp_path):
+    values_csv(tmp_path, ["noise,a,150,uV,schematic", "noise,b,190,uV,schematic"])
+    values = sweep_report.read_values(tmp_path / "spec" / "values.csv")
+    rows, _ = sweep_report.load_config(str(configuration(tmp_path)))
+    text = "\n".join(sweep_report.corners_report(rows, values, ["a", "b"], "Corners", ["noise"]))
+    assert "did not run: sfdr, function, settling." in text
+    assert "no value" not in text and "190 (b)" in text
 
 
 def test_a_corner_setting_is_dropped_from_the_name(tmp_path):

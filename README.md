@@ -28,11 +28,31 @@ gain is one to within the amplifier's loop gain.
 
 A small controller, `kea_hold_ctrl` (synthesisable SystemVerilog, routed by the stock OpenROAD
 flow), turns TEST_TRACK into the forced-track request TRK and raises READY 16 cycles after reset or
-after a forced track, four times the worst start-up that the `startup` bench measures. Its routed
-netlist of kit cells is simulated at transistor level in the `track` and `startup` benches. In
-`tran` it made every run take over 72 minutes of one core instead of 12, so `tran` runs without it
-(see the controller note); that stands in `signoff/pending`.
+after a forced track, 3.2 times the worst start-up that the `startup` bench measures at the
+sign-off corners. Its routed netlist of kit cells is simulated at transistor level in the `track`
+and `startup` benches, where it acts. In `tran` it only holds TRK low, and it made a run take 75
+minutes of one core instead of 14.5 for the same SFDR to within 0.2 dB, so `tran` runs without it;
+the controller note gives that measurement.
 The datasheet (`doc/datasheet.md`) lists the pins, the operating conditions and every row.
+
+## First run
+
+Install the Python packages once with `python3 -m pip install -r requirements.txt`. Then
+
+```
+make typ              # or make typ FIN=2.4e6
+```
+
+builds the leaf netlists, draws and extracts the core, routes the controller (about 3 minutes on
+an idle machine) and runs the `tran` bench at tt, which takes about 13 minutes of one core. A FIN
+that is not a number between 0 and 5 MHz is refused before anything is built. The last lines are
+signoff's: the figures of the run (`sfdr_db`, `gain`, `power_mw`, `fin_hz`, the input frequency
+after snapping, and the input kick `kick_mv` and `kick_ma`), one line for each row that the run
+judges, and a closing line. A row reads "met on the schematic" because every block but the drawn
+core (`kea_hold_core`, simulated from its extraction) is still simulated from its schematic with
+estimated wire loads; "Not a sign-off" only says that one bench at one corner is not the whole
+sign-off, which `make test` runs. The deck, its log and the held record are in
+`build/signoff/kea_hold/spec/tran/tt/`.
 
 ## Results
 
@@ -107,7 +127,7 @@ supplies and both temperatures) and over fixed-seed mismatch. Their last runs ar
 | `make logic` | the controller's self-checking bench around the model in Icarus and Verilator, and its reset test |
 | `make model` | the model bench at tt, the `tran` bench at three odd bins, and the model over every odd bin from 0.55 to 4.92 MHz, into `build/model/sfdr_sweep.csv` |
 | `make datasheet` | `tran`, `step` and `loop` at tt for the plots, then `doc/datasheet.md` from the recorded run in `doc/runs/` |
-| `make corners` | every bench at all 21 corners of the box, into `doc/corners.rst` (about two hours of an 8-core machine) |
+| `make corners` | the benches at the five sign-off corners and every point of `sweep/corners.toml` (the rest of the supply and temperature box, the passives crossed with the transistors, and every passive corner at 1.62 V and 105 C), into `doc/corners.rst`; `make corners BENCHES="noise step"` runs some of the benches only, and `JOBS=N` sets the parallel runs (8 by default) |
 | `make mc` | fixed-seed mismatch at tt (30 samples of `offset`, 10 of `tran` and `step`), into `doc/mismatch.rst` |
 | `make test` | builds the netlists, the core and the controller, runs the Python tests, then `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 
@@ -153,10 +173,11 @@ failed stands in `signoff/pending`.
   convergence and on what limits the held SFDR).
 - The routed controller adds 548 transistors to about 210 in the analog blocks, and makes each
   time step five times as costly. `track` and `startup`, where it acts, carry it. In `tran` it
-  does not act (it holds TRK low through the record), and with it one `tran` run takes over 72
-  minutes of one core instead of 12, so `tran`, `step`, `offset` and `stress` run the circuit
-  without it, with TRK held low through 50 ohm as the controller holds it (see the controller
-  note).
+  does not act (it holds TRK low through the record), and with it one `tran` run at tt took 75
+  minutes of one core instead of 14.5, with SFDR 111.45 dB against 111.67 dB, so `tran`, `step`,
+  `offset` and `stress` run the circuit without it, with TRK held low through 50 ohm as the
+  controller holds it (see the controller note). This is a choice of the bench, not a pending
+  row.
 - CI takes 43 minutes of wall time on 8 cores, against the 30 minutes that the specification aims
   at, and is bound by its 282 CPU-minutes: the model bench takes about 75 (its four transistor
   pieces at reltol 1e-6), `tran` about 65 over five corners, `track`, `loop` and `startup` about
