@@ -177,3 +177,22 @@ at which the sign-off runs it.
        ``amp``. The keepers of nodes inside the drawn core follow the extracted names, and both benches
        stop if a kept gate does not read boosted.
      - Every bench of ``signoff/kea_hold.toml``.
+   * - R13
+     - The HD3 model row took typed-in capacitances at every corner (Cgg 143 fF against Cboost
+       1.57 pF, k = 0.083, and a gate drive of 0.917 VDD), while the model bench measured a share of
+       0.048 at tt.
+     - Low
+     - The ``vth`` bench runs the whole circuit at its corner and reads the sampling gate's drive at
+       the end of track at three input levels. Its slope gives k of Eq. 14, its value at VCM the
+       drive at which R0 is taken. At tt k reads 0.0455 and the predicted HD3 -130.6 dBc
+       (``signoff sim signoff/kea_hold.toml vth --corner tt`` on commit 967bd22, extracted core).
+     - ``vth``: ``share_k``, ``r0_ohm`` and ``hd3_follow_dbc`` (``switch_hd3_model``) at every
+       corner.
+   * - R14
+     - ``make typ FIN=20e6`` ran 13 minutes, folded the tone to 78 kHz and printed every row met;
+       ``make typ FIN=abc`` ended in an ngspice error with its cause only in a run log.
+     - Low
+     - The Makefile refuses a FIN that is not a number in (0, 5 MHz) with one line before anything
+       is built, and prints the odd bin that it snaps to. ``tran`` prints the input frequency that it
+       ran as ``fin_hz``.
+     - ``python/tests/test_input_bin.py``; ``tran``: ``fin_hz`` at every corner.
