@@ -1,21 +1,21 @@
 # DEVICE SIZES
-# Kind, width of one finger (um) and finger count, as the kit's generators take them. The schematic
-# gives the total width, so M1 (W=10, nf=2) is 5 um by 2.
+# Kind, width of one finger (um), finger count and length (um), as the kit's generators take them.
+# The schematic gives the total width, so M1 (W=10, nf=2) is 5 um by 2.
 set sizes {
-    m1  {nfet 5 2}
-    m2  {nfet 2 1}
-    m3  {nfet 1 1}
-    m4  {pfet 3 1}
-    m5  {nfet 4 1}
-    m6  {nfet 4 1}
-    m7  {pfet 6 1}
-    m8  {pfet 1 1}
-    m9  {nfet 1 1}
-    m10 {nfet 1 1}
-    m11 {nfet 4 1}
-    m12 {nfet 4 1}
-    m13 {nfet 4 1}
-    bp  {nfet 5 2}
+    m1  {nfet 5 2 0.15}
+    m2  {nfet 2 1 0.15}
+    m3  {nfet 1 1 0.15}
+    m4  {pfet 5 1 0.25}
+    m5  {nfet 4 1 0.15}
+    m6  {nfet 4 1 0.15}
+    m7  {pfet 6 1 0.15}
+    m8  {pfet 1 1 0.15}
+    m9  {nfet 1 1 0.15}
+    m10 {nfet 1 1 0.15}
+    m11 {nfet 4 1 0.15}
+    m12 {nfet 4 1 0.15}
+    m13 {nfet 4 1 0.15}
+    bp  {nfet 5 2 0.15}
 }
 set boost_cap 28.0         ;# C1, square side
 set sample_cap 22.4        ;# Cs, 1 pF
@@ -99,13 +99,13 @@ proc read_cell {name} {
     return $geometry
 }
 
-proc make_device {kind width fingers} {
+proc make_device {kind width fingers length} {
     global cell_cache top_cell
-    set key $kind/$width/$fingers
+    set key $kind/$width/$fingers/$length
     if {[info exists cell_cache($key)]} {
         return $cell_cache($key)
     }
-    set params [list w $width l 0.15 nf $fingers guard 1 topc 1 botc 0 \
+    set params [list w $width l $length nf $fingers guard 1 topc 1 botc 0 \
         viagl 100 viagr 0 viagt 0 viagb 0]
     set name [magic::gencell_makecell sky130::sky130_fd_pr__${kind}_01v8 {*}$params]
     load $name
@@ -120,8 +120,8 @@ proc make_device {kind width fingers} {
 # diffusion, left to right in the generator's frame.
 proc device {id side u diffusion gate bulk} {
     global sizes
-    lassign [dict get $sizes $id] kind width fingers
-    lassign [make_device $kind $width $fingers] name geometry
+    lassign [dict get $sizes $id] kind width fingers length
+    lassign [make_device $kind $width $fingers $length] name geometry
     lassign [dict get $geometry bbox] bx1 by1 bx2 by2
     set x0 [expr {$side * $u}]
     if {$side < 0} {

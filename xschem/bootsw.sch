@@ -36,12 +36,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C1 model=cap_mim_m3_1 W=28 L=2
 C {lab_pin.sym} 600 -30 0 1 {name=l13 lab=CT}
 C {lab_pin.sym} 600 30 0 1 {name=l14 lab=PWB}
 T {Cboost 1.57 pF, k = 0.083 with 143 fF on the drawn gate; CT stays within 0.27 V of VDD at hold} 660 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 160 0 0 {name=M4 L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 160 0 0 {name=M4 L=0.25 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 190 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 580 160 0 0 {name=l16 lab=G}
 C {lab_pin.sym} 620 130 0 1 {name=l17 lab=CT}
 C {lab_pin.sym} 620 160 0 1 {name=l18 lab=CT}
-T {recharges Cboost in hold} 660 150 0 0 0.2 0.2 {}
+T {recharges Cboost in hold. L=0.25 cuts its off current in track from 50 nA to 6 pA (ff, 1.62 V, 105 C)} 660 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 320 0 0 {name=M5 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 290 0 1 {name=l19 lab=PWB}
 C {lab_pin.sym} 580 320 0 0 {name=l20 lab=PH1B}
