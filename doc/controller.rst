@@ -37,6 +37,11 @@ as long, and ``ready_margin_us`` reads at least 1.41 us at the sign-off corners.
 TEST_TRACK ends, READY therefore stays low until the full count has run again. The design holds 11
 flops.
 
+TEST_TRACK may be held for at most 500 us at a time. In forced track nothing recharges the boost
+capacitors of the input switches, and their gate drive falls with leakage (see the note on long
+track and stopped clock). The first hold phase after TRK falls recharges them, inside the count
+that keeps READY low, so the controller needs no refresh of its own.
+
 Verification
 ------------
 

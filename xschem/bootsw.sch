@@ -98,16 +98,16 @@ C {lab_pin.sym} 1820 160 0 1 {name=l50 lab=VSS}
 T {gate down in 0.26 ns at ss} 1860 150 0 0 0.2 0.2 {}
 T {PWB is the bottom plate of Cboost and the p-well of M6, M9, M10 and M13, which all sit on it.} -400 560 0 0 0.2 0.2 {}
 T {PWD is the source of M11 and its own p-well. PW, PWB and PWD share the deep n-well at VDD.} -400 590 0 0 0.2 0.2 {}
-T {M13 holds CB at VIN from the PH1 edge, so CB stays above -0.03 V. M4 and M7 see up to 2.16 V for under 0.1 ns at the start of track.} -400 620 0 0 0.2 0.2 {}
+T {M13 holds CB at VIN from the PH1 edge, so CB stays above -0.03 V. M4 and M7 see up to 2.27 V for under 0.1 ns at the start of track, while G rises onto CT.} -400 620 0 0 0.2 0.2 {}
 T {Worst terminal pair and its peak in V, input switch P of the whole circuit (schematic core) at ff_cold and ff_hot, 1.98 V, input VCM +/- 0.3 V} -400 680 0 0 0.18 0.18 {}
 T {device   to track   track      to hold    hold} -400 705 0 0 0.18 0.18 {}
 T {M1       GS 1.95       GS 1.90       GS 1.90       GS 1.29} -400 730 0 0 0.18 0.18 {}
 T {M2       GS 1.90       GS 1.90       GS 1.89       DG 1.29} -400 755 0 0 0.18 0.18 {}
 T {M3       GS 2.01       DS 1.29       GS 2.09       DG 1.98} -400 780 0 0 0.18 0.18 {}
-T {M4       GS 2.16       DS 1.20       DG 2.01       DG 1.98} -400 805 0 0 0.18 0.18 {}
+T {M4       GS 2.27       DS 1.20       DG 2.01       DG 1.98} -400 805 0 0 0.18 0.18 {}
 T {M5       GS 2.02       DS 1.29       DG 1.99       GS 1.98} -400 830 0 0 0.18 0.18 {}
 T {M6       GS 1.90       GS 1.90       GS 1.90       DG 1.29} -400 855 0 0 0.18 0.18 {}
-T {M7       DS 2.16       GS 1.90       DG 2.01       DG 1.98} -400 880 0 0 0.18 0.18 {}
+T {M7       DS 2.27       GS 1.90       DG 2.01       DG 1.98} -400 880 0 0 0.18 0.18 {}
 T {M8       GS 1.99       DG 1.29       GS 2.05       DG 1.98} -400 905 0 0 0.18 0.18 {}
 T {M9       DG 2.01       DG 1.90       DG 2.01       DG 1.98} -400 930 0 0 0.18 0.18 {}
 T {M10      DS 2.01       DG 1.29       DG 1.98       DG 1.98} -400 955 0 0 0.18 0.18 {}
