@@ -25,7 +25,7 @@ Limits
      - Row at the limit
    * - TEST_TRACK held
      - 500 us
-     - nothing to do: the first hold phase recharges, and READY stays low for 16 periods
+     - the switch rows are not held beyond it, and the first hold phase recharges while READY is still low
      - ``long_track_drive``
    * - CLK stopped low
      - 500 us
@@ -53,7 +53,7 @@ We ran the clock for two periods, stopped it low with TRK high and held the inpu
 VCM +/- 0.3 V. At ff, 1.62 V, 105 C on the schematic core of commit 7a43d0e (``--schematic``,
 device currents read as ``@m...[id]``), 20 us into the forced track, the recharge
 pfet M4 (then W = 3 um, L = 0.15 um) carried 18.3 nA from CT to VDD, and the path from G through
-M11 and M12 to VSS 0.58 nA. The kit's models carry no gate current. M7, which joins G to CT,
+M11 and M12 to VSS 0.58 nA. M7, which joins G to CT,
 carried 1.36 nA, most of it G's own capacitance following CT down. In track M4 has its gate on G,
 which M7 joins to CT, so it stands at Vgs = 0 with VIN across it, and at the kit's shortest length
 the pfet's off current is large.
