@@ -35,33 +35,29 @@ C {lab_pin.sym} 940 0 0 0 {name=l13 lab=PCAS}
 C {lab_pin.sym} 980 -30 0 1 {name=l14 lab=P3}
 C {lab_pin.sym} 980 30 0 1 {name=l15 lab=PBIAS}
 C {lab_pin.sym} 980 0 0 1 {name=l16 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=M6 L=2 W=1.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=M6 L=2 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 0 0 0 {name=l17 lab=IBIAS}
-C {lab_pin.sym} 1300 -30 0 1 {name=l18 lab=PCAS}
+C {lab_pin.sym} 1300 -30 0 1 {name=l18 lab=PTOP}
 C {lab_pin.sym} 1300 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1300 0 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M7 L=3 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {6 uA through R2, sized so that PCAS leaves the mirrors 120 mV at ss, 0 C and M12 120 mV at ss, 105 C} 1320 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=M7 L=0.5 W=2.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 0 0 0 {name=l21 lab=PCAS}
-C {lab_pin.sym} 1620 -30 0 1 {name=l22 lab=VDD}
+C {lab_pin.sym} 1620 -30 0 1 {name=l22 lab=PTOP}
 C {lab_pin.sym} 1620 30 0 1 {name=l23 lab=PCAS}
 C {lab_pin.sym} 1620 0 0 1 {name=l24 lab=VDD}
-T {narrow diode sets the pfet cascode gate} 1640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M8 L=1 W=6.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {replica of the pfet cascodes near their density (2 to 8 uA), so PCAS sits one cascode Vsg below PTOP and the mirrors keep PTOP's drop} 1640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M8 L=1 W=12.5 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 200 0 0 {name=l25 lab=PBIAS}
 C {lab_pin.sym} 20 170 0 1 {name=l26 lab=VDD}
-C {lab_pin.sym} 20 230 0 1 {name=l27 lab=P8}
+C {lab_pin.sym} 20 230 0 1 {name=l27 lab=NCAS}
 C {lab_pin.sym} 20 200 0 1 {name=l28 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 320 200 0 0 {name=M9 L=0.5 W=9.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 300 200 0 0 {name=l29 lab=PCAS}
-C {lab_pin.sym} 340 170 0 1 {name=l30 lab=P8}
-C {lab_pin.sym} 340 230 0 1 {name=l31 lab=NCAS}
-C {lab_pin.sym} 340 200 0 1 {name=l32 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 640 200 0 0 {name=M10 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 200 0 0 {name=l33 lab=NCAS}
+C {sky130_fd_pr/nfet_01v8.sym} 640 200 0 0 {name=M10 L=2 W=2.1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 200 0 0 {name=l33 lab=NSET}
 C {lab_pin.sym} 660 170 0 1 {name=l34 lab=NCAS}
 C {lab_pin.sym} 660 230 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 660 200 0 1 {name=l36 lab=VSS}
-T {narrow diode sets the nfet cascode gate} 680 240 0 0 0.2 0.2 {}
+T {Vgs multiplier at the fold sinks' density, so NCAS is 1.39 times their Vgs and the fold nodes sit near 0.47 V at every corner} 680 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 200 0 0 {name=M11 L=1 W=6.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 940 200 0 0 {name=l37 lab=PBIAS}
 C {lab_pin.sym} 980 170 0 1 {name=l38 lab=VDD}
@@ -141,3 +137,24 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 600 0 0 {name=C1 W=32 L=32 MF=1 model=cap
 C {lab_pin.sym} 1600 570 0 1 {name=l92 lab=VBP}
 C {lab_pin.sym} 1600 630 0 1 {name=l93 lab=VSS}
 T {VBP decoupling for the bottom-plate charge} 1640 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=R2 W=0.5 L=61.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 770 0 1 {name=l94 lab=VDD}
+C {lab_pin.sym} 0 830 0 1 {name=l95 lab=PTOP}
+C {lab_pin.sym} -20 800 0 0 {name=l96 lab=VSS}
+T {40 kohm, M6's current and the replica current across it set the mirrors' Vsd} 40 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 320 800 0 0 {name=R3 W=0.5 L=61.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 320 770 0 1 {name=l97 lab=PCAS}
+C {lab_pin.sym} 320 830 0 1 {name=l98 lab=VSS}
+C {lab_pin.sym} 300 800 0 0 {name=l99 lab=VSS}
+T {equal to R2, so PCAS takes a fixed share of VDD less the replica Vsg and rises with temperature as the pfet thresholds fall} 360 840 0 0 0.2 0.2 {}
+T {20 uA, no cascode: NCAS leaves it only 0.33 V at 1.62 V} 40 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 640 800 0 0 {name=R4 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 640 770 0 1 {name=l100 lab=NCAS}
+C {lab_pin.sym} 640 830 0 1 {name=l101 lab=NSET}
+C {lab_pin.sym} 620 800 0 0 {name=l102 lab=VSS}
+T {R4/R5 near 0.39 sets the multiplier} 680 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 960 800 0 0 {name=R5 W=0.35 L=201.6 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 960 770 0 1 {name=l103 lab=NSET}
+C {lab_pin.sym} 960 830 0 1 {name=l104 lab=VSS}
+C {lab_pin.sym} 940 800 0 0 {name=l105 lab=VSS}
+T {5 uA in the divider, the other 15 uA keeps M10 at the sinks' density} 1000 840 0 0 0.2 0.2 {}
