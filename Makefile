@@ -87,7 +87,7 @@ test: pytest signoff
 # Outside signoff/, so CI does not run them. make corners runs the sign-off corners and every point
 # of sweep/corners.toml: the rest of the supply and temperature box, the passives crossed with the
 # transistors, and every passive corner at 1.62 V and 105 C. BENCHES picks some of its benches.
-SWEEP_BENCHES := tran track step noise stress loop startup amp vth ota_cm long_track
+SWEEP_BENCHES := tran track step noise stress loop startup amp vth ota_cm long_track headroom
 CORNER_LIST := tt ss_cold ss_hot ff_cold ff_hot \
   $(shell sed -n 's/^name = "\([a-z0-9_]*\)".*/\1/p' sweep/corners.toml | grep -v '^kea_hold')
 empty :=
