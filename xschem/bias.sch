@@ -13,13 +13,13 @@ C {opin.sym} -400 -160 0 0 {name=p6 lab=PCAS}
 C {opin.sym} -400 -120 0 0 {name=p7 lab=NBIAS}
 C {opin.sym} -400 -80 0 0 {name=p8 lab=NCAS}
 C {opin.sym} -400 -40 0 0 {name=p9 lab=VCMB}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=2 W=1.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=2 W=4.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 0 0 0 {name=l1 lab=IBIAS}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=IBIAS}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {bench current input} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=M2 L=2 W=1.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {bench current input, three times the sinks' width so that M2 keeps 100 mV under PBIAS at ss, 0 C} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=M2 L=2 W=4.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 300 0 0 0 {name=l5 lab=IBIAS}
 C {lab_pin.sym} 340 -30 0 1 {name=l6 lab=PBIAS}
 C {lab_pin.sym} 340 30 0 1 {name=l7 lab=VSS}
@@ -35,7 +35,7 @@ C {lab_pin.sym} 940 0 0 0 {name=l13 lab=PCAS}
 C {lab_pin.sym} 980 -30 0 1 {name=l14 lab=P3}
 C {lab_pin.sym} 980 30 0 1 {name=l15 lab=PBIAS}
 C {lab_pin.sym} 980 0 0 1 {name=l16 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=M6 L=2 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=M6 L=2 W=2.52 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 0 0 0 {name=l17 lab=IBIAS}
 C {lab_pin.sym} 1300 -30 0 1 {name=l18 lab=PTOP}
 C {lab_pin.sym} 1300 30 0 1 {name=l19 lab=VSS}
