@@ -196,3 +196,27 @@ at which the sign-off runs it.
        is built, and prints the odd bin that it snaps to. ``tran`` prints the input frequency that it
        ran as ``fin_hz``.
      - ``python/tests/test_input_bin.py``; ``tran``: ``fin_hz`` at every corner.
+   * - R10
+     - The pfet cascode bias PCAS was set by a device in triode: the PCAS diode M7 (W = 1, L = 3)
+       could not carry its 10 uA within the supply, so M6 sat at Vds 60 mV against 282 mV of
+       Vdsat, and the NCAS branch's cascode M9 at -35 to -231 mV of Vds - Vdsat. The folding sinks
+       kept 50 to 69 mV.
+     - Medium
+     - PCAS comes from a replica of the pfet cascodes between two equal poly resistors with a 6 uA
+       leg, so it rises with temperature as the pfet thresholds fall. NCAS comes from a Vgs
+       multiplier (1.39 Vgs) at the folding sinks' density, with no cascode in its branch. The IBIAS
+       mirror is three times wider so that M2 keeps its margin under PBIAS. See the bias note.
+     - ``headroom``: ``margin_mv`` (the project's row ``headroom``, at least 100 mV) at every
+       corner, over 37 devices picked by role.
+   * - R11
+     - With TEST_TRACK held or CLK stopped low nothing recharges the boost capacitors, and at ff,
+       1.62 V, 105 C the input switch's drive fell from 1.46 V to 0.64 V in 100 us. The leak was the
+       recharge pfet M4 (W = 3, L = 0.15) standing at Vgs = 0 with the input across it (18 nA).
+       CLK stopped high drains the flip switches the same way.
+     - Medium
+     - M4 is 5 um by 0.25 um, with the same recharge current in hold and about 1400 times less off
+       current, drawn so in the core. The datasheet states 500 us for forced track and CLK stopped
+       low and 10 ms for CLK stopped high. See the note on long track and stopped clock.
+     - ``long_track``: ``track_drive_v`` after 500 us (``long_track_drive``, at least 1.11 V) and
+       ``hold_change_uv`` after 10 ms (``long_hold_change``, at most 300 uV), both at 1.62 V at every
+       corner.
