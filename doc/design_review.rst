@@ -220,3 +220,60 @@ at which the sign-off runs it.
      - ``long_track``: ``track_drive_v`` after 500 us (``long_track_drive``, at least 1.11 V) and
        ``hold_change_uv`` after 10 ms (``long_hold_change``, at most 300 uV), both at 1.62 V at every
        corner.
+
+Review of the changed blocks
+----------------------------
+
+The new cascode references of ``bias`` and the longer recharge pfet of ``bootsw`` were each read by
+a reviewer who had no part in them and was given only the specification and the changed part. Each
+reviewer ran small ngspice decks of its own on the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Answer
+     - Covered by
+   * - B1
+     - At fs, 1.62 V, 105 C the bias cascode M12 keeps 71 to 78 mV (57 mV at the worst of 40
+       mismatch samples), because PCAS follows the pfet only while M12's drain follows the nfet.
+     - Medium
+     - No change to the references. fs is not a sign-off corner; the whole-box run records it.
+       A PCAS term that follows NBIAS is the fix if the crossings must keep 100 mV.
+     - ``headroom`` in ``make corners``.
+   * - B2
+     - The resistor corner moves independently of the transistors. At ss with low resistors, 0 C,
+       the mirrors M11 and M15 keep 99 to 100 mV.
+     - Low
+     - No change; the bias note says so and the crossings are in the corner sweep.
+     - ``headroom`` in ``make corners``.
+   * - B3
+     - M8, which feeds NCAS, keeps 69 mV at fs with high resistors, 1.62 V, 105 C, and NCAS has a
+       mismatch sigma of 10 mV.
+     - Low
+     - None needed: M8 stays saturated at 3 sigma, and NCAS is common to both halves.
+     - ``headroom`` in ``make corners``.
+   * - S1
+     - After the change the drive still decays, through the gate pull-down M12's off current
+       (0.7 nA at ff, 105 C): 1.09 V after 1 ms at 1.62 V, so the track HD3 row fails after about
+       1.6 ms. The proposal gave no limit.
+     - Medium
+     - The datasheet states 500 us for forced track and CLK stopped low, and the row is judged at
+       that limit. A longer M12 is left for its own review, because it sets the gate's fall at the
+       sampling edge.
+     - ``long_track``: ``track_drive_v`` at 500 us.
+   * - S2
+     - The proposal named M7 as the remaining leak; it carries displacement current, and the leak
+       left is M11 and M12.
+     - Low
+     - The note on long track and stopped clock names M11 and M12.
+     - The same note.
+   * - S3
+     - The off currents of the proposal did not reproduce outside signoff (47.5 pA against 5.7 pA
+       for 5/0.25 um at ff, 105 C, a cut of 1430 times, not four orders).
+     - Low
+     - The note gives both figures. No design change.
+     - The same note.
