@@ -25,6 +25,16 @@ vbrkn outn ampn dc 0 ac -0.5
 echarge charge 0 vol='(1+cpratio)*(v(xdut.xopen.botp)-v(xdut.xopen.botn))-v(xdut.xopen.topp)+v(xdut.xopen.topn)'
 eacross across 0 vol='v(xdut.xopen.topp)-v(xdut.xopen.botp)-v(xdut.xopen.topn)+v(xdut.xopen.botn)'
 
+* OUTPUT COMMON MODE IN THE SMALL-SIGNAL RUNS
+* The switched-capacitor CMFB has no DC path, so a kept CMC leaves the output common mode to the
+* open-loop gain from CMC to the outputs (about 40): a few mV of keeper error put it at 0.99 V or
+* at the rail in the hold operating point. This noiseless servo pulls CMC toward its transient
+* value plus 100 times the output common mode's error, so the operating point holds the outputs at
+* VCM as the CMFB does. It acts on the common mode only. Off (1e15 ohm) in the transient.
+.param rservo=1e15 hcmc=0.6
+rkcms xdut.xopen.cmc kcms {rservo} noisy=0
+ekcms kcms 0 vol='hcmc+100*((v(outp)+v(outn))/2-v(vcm))'
+
 * CLOSED FORM
 * Cs of this corner from a copy of the sampling capacitor, and the temperature in kelvin
 xcsref csref 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
@@ -54,7 +64,17 @@ if t_gtp < supply or t_gtn < supply or h_gfp < supply or h_gfn < supply
 end
 
 * hold: beta and Cs at 10 MHz, then the output noise to 10 GHz
-alterparam rkeep=1e9
+* The keepers hold the boosted gates, the boost capacitors and CMC at their transient values with
+* 100 kohm (100 Mohm on the islands). At 1 Gohm the leakage at 105 C pulled the flip switches' gates
+* from 2.35 V to 1.63 V at fs, 1.62 V, so the switches were half off and their channel noise read
+* 88 uV a side. 100 kohm on the 1.6 pF boost capacitor puts the keeper's corner near 1 MHz, below
+* the loop's band, the flip switches in triode have almost no gm from their gates, and the keepers
+* make no noise. The operating point after .noise checks the gates and the output common mode.
+alterparam rkeep=1e5
+alterparam rservo=1e5
+alterparam hcmc=$&h_cmc
+set hgfpv = $&h_gfp
+set hgfnv = $&h_gfn
 alterparam vcsp=$&h_csp
 alterparam vcsn=$&h_csn
 reset
@@ -73,6 +93,24 @@ alter vcsref ac=0
 noise v(outp,outn) vbrkp dec 20 1k 10g
 let hold = onoise_total
 set holdv = $&hold
+* the flip switches' gates in the operating point of .noise, against the transient's hold value
+op
+let gate_drift = abs(v(s_gfp)-$hgfpv)
+let gate_drift_n = abs(v(s_gfn)-$hgfnv)
+if gate_drift_n > gate_drift
+  let gate_drift = gate_drift_n
+end
+set gatedriftv = $&gate_drift
+let outcm = (v(outp)+v(outn))/2
+set outcmv = $&outcm
+if gate_drift > 0.01
+  echo "noise: a flip switch's gate moved by more than 10 mV in the hold operating point"
+  quit 1
+end
+if abs(outcm-v(vcm)) > 0.02
+  echo "noise: the output common mode is more than 20 mV from VCM in the hold operating point"
+  quit 1
+end
 
 * track: the islands' charge, and the voltage across the capacitors, each to 100 GHz
 setplot tran1
@@ -105,6 +143,10 @@ if vn_ktc_uv > vn_charge_uv
   let vn_track_uv = vn_ktc_uv
 end
 let vn_hold_uv = $holdv*1e6
+let flip_gate_drift_mv = $gatedriftv*1e3
+let hold_out_cm_v = $outcmv
+print flip_gate_drift_mv
+print hold_out_cm_v
 let vn_uv = sqrt(vn_track_uv^2+vn_hold_uv^2)
 print beta
 print cs_pf
