@@ -46,6 +46,17 @@ let settle_error_pct = 100*abs(early-final)/0.6
 let held_v = final
 print settle_error_pct
 print held_v
+* residue of the previous sample when this hold starts: the differential output at the CLK edge
+* (the end of the track phase, whose output short should have cleared it) over the value that the
+* previous hold held at its CLK falling edge, which has the other sign
+meas tran clk_fall when v(clk)=$&half fall=4
+let tprev = clk_fall-0.2e-9
+set atprev = $&tprev
+set atstart = $&clk_edge
+meas tran prev_held find held at=$atprev
+meas tran start_out find held at=$atstart
+let residue_pct = 100*start_out/prev_held
+print residue_pct
 wrdata step.txt v(outp)-v(outn) v(clk)
 
 * small step, same sampling edges
