@@ -99,12 +99,12 @@ C {lab_pin.sym} 940 400 0 0 {name=l61 lab=NCAS}
 C {lab_pin.sym} 980 370 0 1 {name=l62 lab=XR}
 C {lab_pin.sym} 980 430 0 1 {name=l63 lab=FR}
 C {lab_pin.sym} 980 400 0 1 {name=l64 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 400 0 0 {name=M17 L=2 W=6.27 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 400 0 0 {name=M17 L=2 W=5.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 400 0 0 {name=l65 lab=NBIAS}
 C {lab_pin.sym} 1300 370 0 1 {name=l66 lab=FR}
 C {lab_pin.sym} 1300 430 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 1300 400 0 1 {name=l68 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=M20 L=2 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=M20 L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 400 0 0 {name=l69 lab=XR}
 C {lab_pin.sym} 1620 370 0 1 {name=l70 lab=FR}
 C {lab_pin.sym} 1620 430 0 1 {name=l71 lab=VSS}

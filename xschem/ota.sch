@@ -26,45 +26,45 @@ C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=TAIL}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 T {tail, 232 uA a side for pair gm} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=M1 L=0.5 W=120 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=M1 L=0.35 W=171 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 300 0 0 0 {name=l5 lab=INP}
 C {lab_pin.sym} 340 -30 0 1 {name=l6 lab=TAIL}
 C {lab_pin.sym} 340 30 0 1 {name=l7 lab=FA}
 C {lab_pin.sym} 340 0 0 1 {name=l8 lab=TAIL}
 T {input pair, area for offset, well on source} 360 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 0 0 0 {name=M2 L=0.5 W=120 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 640 0 0 0 {name=M2 L=0.35 W=171 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 0 0 0 {name=l9 lab=INN}
 C {lab_pin.sym} 660 -30 0 1 {name=l10 lab=TAIL}
 C {lab_pin.sym} 660 30 0 1 {name=l11 lab=FB}
 C {lab_pin.sym} 660 0 0 1 {name=l12 lab=TAIL}
-C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=M3 L=2 W=37.6 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=M3 L=2 W=31.2 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 940 0 0 0 {name=l13 lab=NBIAS}
 C {lab_pin.sym} 980 -30 0 1 {name=l14 lab=FA}
 C {lab_pin.sym} 980 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 980 0 0 1 {name=l16 lab=VSS}
 T {fold sink, takes the pair current, six fingers for the 1/6 replica} 1000 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=M4 L=2 W=37.6 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=M4 L=2 W=31.2 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 0 0 0 {name=l17 lab=NBIAS}
 C {lab_pin.sym} 1300 -30 0 1 {name=l18 lab=FB}
 C {lab_pin.sym} 1300 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1300 0 0 1 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M5 L=2 W=12 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M5 L=2 W=24 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1580 0 0 0 {name=l21 lab=SENSEA}
 C {lab_pin.sym} 1620 -30 0 1 {name=l22 lab=FA}
 C {lab_pin.sym} 1620 30 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 1620 0 0 1 {name=l24 lab=VSS}
 T {first-stage CM sense, cross-coupled so only CM reaches the folds; gates are ports so the loop can be broken} 1640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M6 L=2 W=12 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M6 L=2 W=24 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 200 0 0 {name=l25 lab=SENSEB}
 C {lab_pin.sym} 20 170 0 1 {name=l26 lab=FA}
 C {lab_pin.sym} 20 230 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 320 200 0 0 {name=M7 L=2 W=12 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 200 0 0 {name=M7 L=2 W=24 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 300 200 0 0 {name=l29 lab=SENSEA}
 C {lab_pin.sym} 340 170 0 1 {name=l30 lab=FB}
 C {lab_pin.sym} 340 230 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 340 200 0 1 {name=l32 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 640 200 0 0 {name=M8 L=2 W=12 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 200 0 0 {name=M8 L=2 W=24 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 200 0 0 {name=l33 lab=SENSEB}
 C {lab_pin.sym} 660 170 0 1 {name=l34 lab=FB}
 C {lab_pin.sym} 660 230 0 1 {name=l35 lab=VSS}
