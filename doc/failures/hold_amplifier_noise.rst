@@ -198,3 +198,120 @@ benches" finds too loose for this figure. The noise row is met
 at every corner, with 4 uV to spare at ff_hot. Every step further (C1 6.5 or 7 pF, C3 7 pF) rang
 past 0.02 % at ss_hot or ss_cold. Note that the design of the second pass already read 0.030 % at
 ss_cold on the same bench, so its 0.0007 % at ss_hot was not its worst corner.
+
+Fourth pass: the bench's operating point, the pair's width and the sense devices
+--------------------------------------------------------------------------------
+
+**Seen.** The box read 212.8 uV at ff, 1.62 V, 105 C (R8) and 242.3 uV at fs, 1.62 V, 105 C with
+low passives (P1), against 200. A per-device breakdown of the hold term (the noise bench's hold
+``.noise`` with per-generator totals) gave the flip switches' channel 38 % of the hold term at the
+fs point, 24 % at the ff point and 10 % at ff_hot, against 2 % at tt.
+
+**Cause.** Mostly the bench: see "The hold term's operating point" in the noise budget. Its 1 Gohm
+keepers let the leakage at 105 C pull the flip switches' gates down to 0.65 V above their sources,
+so they were nearly off in the ``.noise`` operating point. With the gates and the output common mode
+held, the same design reads 186 to 187 uV at all three hot points and 154.0 uV at tt. What remains
+splits, at ff_hot, into M15/M16 23 %, the sinks M3/M4 16 %, the CM sense devices M5-M8 16 %, the
+pair 16 %, R1/R2 12 %, M17/M18 8 %, the top loads 7 % and the flip switches 2 %. The track term
+(134 uV) is as large as the hold term, and the pair's gate capacitance is most of the island's
+other capacitance (beta 0.646 at ff_hot): a pair with less gate area lowers both terms through
+beta. A narrower pair at the same length does it at the cost of gm1 and of the tail's headroom; a
+shorter one keeps both.
+
+**Change.** The pair went from W/L = 190/0.5 to 171/0.35 um (16 fingers). Its gate area falls from
+95 to 60 um2 a device, so beta at ff_hot rises from 0.646 to 0.726 and the track term falls from
+134 to 127 uV, while W/L rises from 380 to 489, so gm1 rises instead of falling, the pair's
+source-gate voltage falls and the tail keeps more headroom (162 mV of Vds - Vdsat at ss_cold,
+against 123 mV). Nothing else changed: no topology, no bias device. The costs are the pair's
+offset (area 0.63 times) and flicker noise, and no power.
+
+Every figure below is from a copy of a ``signoff sim`` run folder (noise at ff_hot from
+``build/amp/fix_noise``, step at ss_hot from ``build/amp/r12_sl_ss_hot``) with the amplifier and
+bias subcircuits swapped (``build/amp/tools/try.py``, variants in ``build/amp/var``), on the
+corrected noise bench and with the R12/P5 loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Noise at ff_hot (uV): total, track, hold
+     - Step error at ss_hot
+     - Result
+   * - as landed (commit bfcb0f7)
+     - 187.0, 134.2, 130.2
+     - 0.0319 %
+     -
+   * - A: sense 12 um, sinks 37.6 um
+     - 185.5, 134.2, 128.1
+     - 0.0219 %
+     - the sense devices' noise moves to the sinks; settling better
+   * - F: sense 8 um, sinks 40 um
+     - 185.5, 134.2, 128.1
+     - 0.067 %
+     - no gain in noise, settling worse
+   * - G: A, top loads and cascodes 1.25 times (slew)
+     - 186.2, 134.0, 129.3
+     -
+     - more noise; its step run was stopped
+   * - H: F, top loads 1.25 times
+     - 186.0, 134.0, 129.0
+     - 0.40 %
+     - rings
+   * - B: first stage 4/3 (tail, top loads, sinks, cascodes), sense 16 um, C1 7.2 pF
+     - 182.1, 134.7, 122.6
+     - 0.122 % (20 mV step 0.042 %)
+     - slews later and overshoots 10 % at 30 ns; 0.47 mW more
+   * - P150: A, pair 150 um
+     - 182.0, 129.7, 127.7
+     - 0.0228 %
+     -
+   * - P120: A, pair 120 um
+     - 179.6, 126.1, 127.9
+     - 0.0241 %
+     - committed as d2b774f, then withdrawn: see below
+   * - P100: A, pair 100 um
+     - 178.3, 123.7, 128.5
+     - 0.0244 %
+     - offset grows as the pair's area falls
+   * - P171s: A, pair 171/0.35 um
+     - 176.1, 126.6, 122.4
+     - 0.0113 %
+     -
+   * - Q: pair 171/0.35 um alone
+     - 177.4, 126.6, 124.3
+     - 0.0159 %
+     - adopted (commit 273d970)
+
+The ss_hot step does not see the box. At fs, 1.62 V, 0 C (typical passives) and at
+ff, 1.62 V, 105 C with high passives the same copies of the step deck (from ``build/amp/v1_fs0`` and
+``v1_cross``) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - fs, 1.62 V, 0 C
+     - ff, 1.62 V, 105 C, high passives
+   * - as landed (bfcb0f7)
+     - 0.0348 %
+     - 0.0355 %
+   * - A
+     - 3.13 % (20 mV step 0.060 %)
+     - 0.104 %
+   * - P120 (the committed d2b774f, through ``signoff sim``)
+     - 2.29 %
+     - 0.125 % (0.130 % at sf with high passives)
+   * - P171s
+     - 3.56 %
+     - 0.061 %
+   * - Q
+     - 0.0173 %
+     - 0.0168 %
+
+With the sense devices at half their width the sinks carry 85 % instead of 70 % of each folding
+node's current. At fs the fast nfet sinks then take nearly all of what the slow pfet pair and top
+loads supply, the sense devices run out of range, and the first-stage common mode, which sets the
+output stage's gate, recovers slowly after every step. The sense devices' share is therefore a
+range over process, not a noise knob. Commit d2b774f (pair 120 um with A) was withdrawn for this
+and for its tail, which kept only 76 mV of headroom at ss_cold.
+
