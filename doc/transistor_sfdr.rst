@@ -474,3 +474,44 @@ The block benches ran at the same commit (``signoff sim`` of ``track``, ``vth``,
      - -116.84
      - 101.37, 99.13
      - 0.0055, 0.00015
+
+After the fourth noise pass
+---------------------------
+
+The hold amplifier's input pair went from W/L = 190/0.5 to 171/0.35 um (commit 273d970; see the
+failure note on the hold amplifier's noise). Its W/L is 1.29 times larger, so gm1 and the first
+stage's large-signal recovery are faster, and beta rises from 0.68 to about 0.75 at ss_cold, so
+the loop is faster too. The ``step`` bench, which reads the 0.6 V step at CLK + 40 ns (5 ns before
+the ``tran`` read instant), is the nearest figure of the slew-limited tail of finding R9:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Step error, bfcb0f7
+     - Step error, 273d970
+     - Residue at the next hold
+   * - ss_cold
+     - 0.0156 %
+     - 0.0031 %
+     - 10.6 %
+   * - ss_hot
+     - 0.0319 %
+     - 0.0159 %
+     - 6.4 %
+
+The step errors come from copies of the step deck with the amplifier swapped
+(``build/amp/t_Q_step_sscold``, ``t_Q_step_sshot``) against the runs ``build/amp/r12_sl_*``; the
+residue is the step bench's new ``residue_pct`` (``build/amp/q_sign``). The tail at the read instant
+is about five times smaller at ss_cold and half at ss_hot. If HD3 at ss_cold follows the tail, as
+it did at 1 dB/ns, the held HD3 falls by more than 10 dB, and the remaining term near -108 dBc that
+the 60 ns hold uncovered would set the figure. This is an expectation, not a measurement: the
+``tran`` copy at reltol 1e-6 and vntol 1 nV at ss_cold (``build/amp/fine_q_ss_cold``, started at
+21:55 UTC at nice 5 on a machine at load 12 to 26) had not finished when this was written, and
+ss_hot at 1e-6 was not run. The slow corners' SFDR after this change is therefore still to be
+read from that run.
+
+The residue of the previous sample is unchanged by the pair (10.6 % at ss_cold and 6.4 % at ss_hot
+against the 11.0 % and 6.6 % read from the held record above, 0.07 % at tt). It comes from the
+output short and the XA/XB short of the track phase, which this pass did not touch, and R9 found that
+a longer track does not move the ss_cold figure.
