@@ -315,3 +315,58 @@ output stage's gate, recovers slowly after every step. The sense devices' share 
 range over process, not a noise knob. Commit d2b774f (pair 120 um with A) was withdrawn for this
 and for its tail, which kept only 76 mV of headroom at ss_cold.
 
+
+The adopted design reads as follows (``signoff sim`` runs ``build/amp/q_sign``, ``q_extra``,
+``q_stress``, ``q_offset``, ``q_box``, ``q_cross`` and ``q_fs0``, all of commit 273d970).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Noise (uV)
+     - Settling
+     - Residue
+     - Loop margin (deg), fu (MHz)
+     - CM margin (deg)
+   * - tt
+     - 146.0
+     - 0.00015 %
+     - 0.07 %
+     - 75.4, 51.6
+     - 108.0
+   * - ss_cold
+     - 129.4
+     - 0.0031 %
+     - 10.6 %
+     - 74.8, 48.9
+     - 108.4
+   * - ss_hot
+     - 153.3
+     - 0.0159 %
+     - 6.4 %
+     - 75.4, 40.0
+     - 109.7
+   * - ff_cold
+     - 149.8
+     - 0.00035 %
+     - 0.0002 %
+     - 74.0, 59.9
+     - 107.1
+   * - ff_hot
+     - 177.4
+     - 0.00033 %
+     - 0.001 %
+     - 73.2, 48.5
+     - 109.5
+
+Before the change (commit bfcb0f7) the loop read 76.1 degrees at 44.5 MHz (tt), 75.2 at 42.1
+(ss_cold), 76.0 at 35.2 (ss_hot) and 74.1 at 42.2 (ff_hot). Over the box: noise 177.3 uV at ff and
+176.5 uV at fs, 1.62 V, 105 C with low passives; settling 0.0173 % at fs, 1.62 V, 0 C, 0.0119 %
+at fs, 1.62 V, 0 C with low passives, 0.0168 % and 0.0166 % at ff and sf, 1.62 V, 105 C with high
+passives. The first-stage CM loop keeps 110.3 (ss_cold) and 107.1 degrees (ff_hot), the gain is
+99.35 dB at ss_cold and 91.43 dB at ff_hot, the output offset's sigma at tt is 1.615 mV (1.509 mV
+before, the pair's area being 0.63 times), and ``stress`` at ff_cold reads 0.1187 ns and 264.8 mV
+(0.1149 ns and 263.6 mV before). Power is unchanged in design (no current moved). In hold with the
+outputs at VCM +- 0.3 V, every amplifier device keeps at least 100 mV of Vds - Vdsat at ss_cold and
+ss_hot except the folding sinks M3/M4 (65 and 70 mV, as before: their drain is set by NCAS, which
+the bias's cascode rebuild owns); the tail has 167 mV at ss_cold (123 mV before).
