@@ -363,8 +363,8 @@ Before the change (commit bfcb0f7) the loop read 76.1 degrees at 44.5 MHz (tt), 
 (ss_cold), 76.0 at 35.2 (ss_hot) and 74.1 at 42.2 (ff_hot). Over the box: noise 177.3 uV at ff and
 176.5 uV at fs, 1.62 V, 105 C with low passives; settling 0.0173 % at fs, 1.62 V, 0 C, 0.0119 %
 at fs, 1.62 V, 0 C with low passives, 0.0168 % and 0.0166 % at ff and sf, 1.62 V, 105 C with high
-passives. The first-stage CM loop keeps 110.3 (ss_cold) and 107.1 degrees (ff_hot), the gain is
-99.35 dB at ss_cold and 91.43 dB at ff_hot, the output offset's sigma at tt is 1.615 mV (1.509 mV
+passives. The first-stage CM loop keeps 107.1 to 110.3 degrees, the gain is 90.4 (ss_hot) to
+99.35 dB (ss_cold), the start-up takes 0.295 to 0.495 us (ff_hot), the output offset's sigma at tt is 1.615 mV (1.509 mV
 before, the pair's area being 0.63 times), and ``stress`` at ff_cold reads 0.1187 ns and 264.8 mV
 (0.1149 ns and 263.6 mV before). Power is unchanged in design (no current moved). In hold with the
 outputs at VCM +- 0.3 V, every amplifier device keeps at least 100 mV of Vds - Vdsat at ss_cold and
