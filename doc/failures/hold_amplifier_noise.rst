@@ -366,7 +366,8 @@ at fs, 1.62 V, 0 C with low passives, 0.0168 % and 0.0166 % at ff and sf, 1.62 V
 passives. The first-stage CM loop keeps 107.1 to 110.3 degrees, the gain is 90.4 (ss_hot) to
 99.35 dB (ss_cold), the start-up takes 0.295 to 0.495 us (ff_hot), the output offset's sigma at tt is 1.615 mV (1.509 mV
 before, the pair's area being 0.63 times), and ``stress`` at ff_cold reads 0.1187 ns and 264.8 mV
-(0.1149 ns and 263.6 mV before). Power is unchanged in design (no current moved). In hold with the
+(0.1149 ns and 263.6 mV before). ``tran`` at tt (reltol 1e-5, run ``build/amp/q_tran``) reads
+3.123 mW (3.10 mW before; no current moved), a gain of 1.0009 and 112.55 dB of SFDR. In hold with the
 outputs at VCM +- 0.3 V, every amplifier device keeps at least 100 mV of Vds - Vdsat at ss_cold and
 ss_hot except the folding sinks M3/M4 (65 and 70 mV, as before: their drain is set by NCAS, which
 the bias's cascode rebuild owns); the tail has 167 mV at ss_cold (123 mV before).
