@@ -503,13 +503,17 @@ the ``tran`` read instant), is the nearest figure of the slew-limited tail of fi
 The step errors come from copies of the step deck with the amplifier swapped
 (``build/amp/t_Q_step_sscold``, ``t_Q_step_sshot``) against the runs ``build/amp/r12_sl_*``; the
 residue is the step bench's new ``residue_pct`` (``build/amp/q_sign``). The tail at the read instant
-is about five times smaller at ss_cold and half at ss_hot. If HD3 at ss_cold follows the tail, as
-it did at 1 dB/ns, the held HD3 falls by more than 10 dB, and the remaining term near -108 dBc that
-the 60 ns hold uncovered would set the figure. This is an expectation, not a measurement: the
-``tran`` copy at reltol 1e-6 and vntol 1 nV at ss_cold (``build/amp/fine_q_ss_cold``, started at
-21:55 UTC at nice 5 on a machine at load 12 to 26) had not finished when this was written, and
-ss_hot at 1e-6 was not run. The slow corners' SFDR after this change is therefore still to be
-read from that run.
+is about five times smaller at ss_cold and half at ss_hot.
+
+The held HD3 did not follow it. The ``tran`` copy at reltol 1e-6 and vntol 1 nV at ss_cold
+(``build/amp/fine_q_ss_cold``, started 21:55 UTC, read with ``hold_figures.py tran --skip 4
+--points 128``) gives 96.21 dB of SFDR (HD3 -96.21 dBc, gain 1.000714), against 95.8 dB before at
+the same tolerance: 0.4 dB for a five times smaller 0.6 V step error. So what limits the ss_cold
+figure at the read instant is not the step bench's tail. The held record starts each hold from
+10.6 % of the previous sample (the memory described above), which a step from a cleared output
+does not reproduce, and that is the next thing to separate (a hold record with the output short
+strengthened, or read against the previous sample). ss_hot at 1e-6 was not run. The 100 dB aim is
+missed at ss_cold.
 
 The residue of the previous sample is unchanged by the pair (10.6 % at ss_cold and 6.4 % at ss_hot
 against the 11.0 % and 6.6 % read from the held record above, 0.07 % at tt). It comes from the
