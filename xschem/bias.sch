@@ -52,12 +52,12 @@ C {lab_pin.sym} -20 200 0 0 {name=l25 lab=PBIAS}
 C {lab_pin.sym} 20 170 0 1 {name=l26 lab=VDD}
 C {lab_pin.sym} 20 230 0 1 {name=l27 lab=NCAS}
 C {lab_pin.sym} 20 200 0 1 {name=l28 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 640 200 0 0 {name=M10 L=2 W=2.1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 200 0 0 {name=M10 L=2 W=2.73 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 200 0 0 {name=l33 lab=NSET}
 C {lab_pin.sym} 660 170 0 1 {name=l34 lab=NCAS}
 C {lab_pin.sym} 660 230 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 660 200 0 1 {name=l36 lab=VSS}
-T {Vgs multiplier at the fold sinks' density, so NCAS is 1.39 times their Vgs and the fold nodes sit near 0.47 V at every corner} 680 240 0 0 0.2 0.2 {}
+T {Vgs multiplier at the fold sinks' density, so NCAS is 1.44 times their Vgs and the fold nodes sit near 0.45 V at every corner} 680 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 200 0 0 {name=M11 L=1 W=6.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 940 200 0 0 {name=l37 lab=PBIAS}
 C {lab_pin.sym} 980 170 0 1 {name=l38 lab=VDD}
@@ -73,12 +73,12 @@ C {lab_pin.sym} 1580 200 0 0 {name=l45 lab=NCAS}
 C {lab_pin.sym} 1620 170 0 1 {name=l46 lab=NBIAS}
 C {lab_pin.sym} 1620 230 0 1 {name=l47 lab=N13}
 C {lab_pin.sym} 1620 200 0 1 {name=l48 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M14 L=2 W=1.4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=M14 L=2 W=1.82 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -20 400 0 0 {name=l49 lab=NBIAS}
 C {lab_pin.sym} 20 370 0 1 {name=l50 lab=N13}
 C {lab_pin.sym} 20 430 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 20 400 0 1 {name=l52 lab=VSS}
-T {NBIAS reference, fold sink density} 40 440 0 0 0.2 0.2 {}
+T {NBIAS reference, fold sink density (1.82 um per 10 uA)} 40 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 400 0 0 {name=M15 L=1 W=37.5 nf=6 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 300 400 0 0 {name=l53 lab=PBIAS}
 C {lab_pin.sym} 340 370 0 1 {name=l54 lab=VDD}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 940 400 0 0 {name=l61 lab=NCAS}
 C {lab_pin.sym} 980 370 0 1 {name=l62 lab=XR}
 C {lab_pin.sym} 980 430 0 1 {name=l63 lab=FR}
 C {lab_pin.sym} 980 400 0 1 {name=l64 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 400 0 0 {name=M17 L=2 W=5.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 400 0 0 {name=M17 L=2 W=6.76 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 400 0 0 {name=l65 lab=NBIAS}
 C {lab_pin.sym} 1300 370 0 1 {name=l66 lab=FR}
 C {lab_pin.sym} 1300 430 0 1 {name=l67 lab=VSS}
@@ -148,11 +148,11 @@ C {lab_pin.sym} 320 830 0 1 {name=l98 lab=VSS}
 C {lab_pin.sym} 300 800 0 0 {name=l99 lab=VSS}
 T {equal to R2, so PCAS takes a fixed share of VDD less the replica Vsg and rises with temperature as the pfet thresholds fall} 360 840 0 0 0.2 0.2 {}
 T {20 uA, no cascode: NCAS leaves it only 0.33 V at 1.62 V} 40 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 640 800 0 0 {name=R4 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 640 800 0 0 {name=R4 W=0.35 L=88 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 640 770 0 1 {name=l100 lab=NCAS}
 C {lab_pin.sym} 640 830 0 1 {name=l101 lab=NSET}
 C {lab_pin.sym} 620 800 0 0 {name=l102 lab=VSS}
-T {R4/R5 near 0.39 sets the multiplier} 680 840 0 0 0.2 0.2 {}
+T {R4/R5 near 0.44 sets the multiplier, balanced between the fold sinks at ff_hot and M8 at ss_hot} 680 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 960 800 0 0 {name=R5 W=0.35 L=201.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 960 770 0 1 {name=l103 lab=NSET}
 C {lab_pin.sym} 960 830 0 1 {name=l104 lab=VSS}

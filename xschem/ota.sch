@@ -37,13 +37,13 @@ C {lab_pin.sym} 620 0 0 0 {name=l9 lab=INN}
 C {lab_pin.sym} 660 -30 0 1 {name=l10 lab=TAIL}
 C {lab_pin.sym} 660 30 0 1 {name=l11 lab=FB}
 C {lab_pin.sym} 660 0 0 1 {name=l12 lab=TAIL}
-C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=M3 L=2 W=31.2 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=M3 L=2 W=40.56 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 940 0 0 0 {name=l13 lab=NBIAS}
 C {lab_pin.sym} 980 -30 0 1 {name=l14 lab=FA}
 C {lab_pin.sym} 980 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 980 0 0 1 {name=l16 lab=VSS}
-T {fold sink, takes the pair current, six fingers for the 1/6 replica} 1000 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=M4 L=2 W=31.2 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
+T {fold sink, takes the pair current, six fingers for the 1/6 replica, 1.3 times wider for a lower Vdsat so the fold node keeps 100 mV each side at ss_hot and ff_hot} 1000 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=M4 L=2 W=40.56 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1260 0 0 0 {name=l17 lab=NBIAS}
 C {lab_pin.sym} 1300 -30 0 1 {name=l18 lab=FB}
 C {lab_pin.sym} 1300 30 0 1 {name=l19 lab=VSS}
