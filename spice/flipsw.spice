@@ -13,7 +13,7 @@ xfln VDD VSS OUTN TOPN pwn pwbn pwdn PH2 PH2B PH1 bootsw
 * plate CT, 21 fF on the gate driver's node P and 136 fF on the bottom plate PWB. G, CT and P are
 * internal to bootsw, so these lines reach them by their hierarchical names (xflp.g is node G of
 * instance xflp). A wrong name would make a new floating node without an error: the noise bench
-* reads the boosted gates, which these loads lower, and doc/noise_budget.rst gives the check.
+* reads the boosted gates, which these loads lower, and the noise budget note gives the check.
 cwgp xflp.g VSS 32f
 cwgn xfln.g VSS 32f
 cwctp xflp.ct VSS 94f

@@ -30,7 +30,7 @@ xcmfb VDD VSS OUTP OUTN VCM vcmb cmc ph1 ph1b ph2 ph2b cmfb
 * ESTIMATED WIRE LOADS
 * The drawn core carries its own plates and wiring. What is left is the route between blocks and
 * the wiring inside the amplifier and the CMFB, which are not drawn yet. The amplifier's estimate
-* comes from a floorplan sketch (doc/noise_budget.rst): the four 6 pF MIM capacitors (55 um squares)
+* comes from a floorplan sketch (see the noise budget note): the four 6 pF MIM capacitors (55 um squares)
 * in a 2 x 2 block beside the output stage, the first stage in a column between that block and the
 * core's bottom-plate pins, the CMFB beside the outputs. Metal is taken at 0.1 fF/um, a MIM's
 * met3 bottom plate at 12.6 aF/um2 plus 40 aF/um of fringe, and Magic's plate-to-plate fringe of a
