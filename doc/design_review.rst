@@ -220,6 +220,27 @@ at which the sign-off runs it.
      - ``long_track``: ``track_drive_v`` after 500 us (``long_track_drive``, at least 1.11 V) and
        ``hold_change_uv`` after 10 ms (``long_hold_change``, at most 300 uV), both at 1.62 V at every
        corner.
+   * - R9
+     - At ss_cold the held HD3 is the hold amplifier's large-signal tail at the read instant: SFDR
+       95.6 dB at reltol 1e-5 and 95.8 dB at 1e-6, against an aim of 100 dB at every sign-off
+       corner. The output keeps 11 % of the previous sample when the next hold starts.
+     - Medium
+     - Not closed. The input pair at 171/0.35 um (more gm1 at less gate area) cut the 40 ns step
+       error at ss_hot from 0.032 % to 0.011 %, but ss_cold reads 96.2 dB at reltol 1e-6 (commit
+       273d970, ``tran`` through ``signoff sim`` with the deck at 1e-6). A longer track did not move
+       it. The note on what limits the held SFDR gives the runs; the row of 66 dB keeps 30 dB.
+     - ``tran``: ``sfdr_db`` at every corner; ``step``: ``residue_pct``, the previous sample's share
+       of the output when the next hold starts, at every corner.
+   * - R12
+     - The flip switches were simulated without the loads that the same cell carries when drawn
+       (G 32 fF, CT 94 fF, P 21 fF, PWB 136 fF per switch), and the amplifier and the CMFB without
+       wiring.
+     - Low
+     - ``flipsw`` carries the drawn cell's loads on its internal nodes, and ``kea_hold`` carries
+       wiring estimated from a floorplan of the amplifier and the CMFB (10 fF on each island, 57 fF
+       on each amplifier output, 88 fF across each Miller capacitor). With them the step error at
+       ss_hot rose from 0.018 % to 0.032 % before the pair change (see the noise budget note).
+     - ``stress``, ``step`` and ``loop`` at every corner.
 
 Review of the changed blocks
 ----------------------------

@@ -149,11 +149,11 @@ failed stands in `signoff/pending`.
 | `flow/` | the controller's OpenROAD configuration, its run script and the netlist writer |
 | `model/` | the real-number model, its record bench, and the decks of its block simulations |
 | `benches/` | ngspice decks, one for each bench of the sign-off, the shared harness and the keepers of the small-signal benches |
-| `python/` | coherent FFT, held-record and loop-gain figures, stress scan, HD3 model, model parameters and bench, datasheet and sweep reports, with their tests |
+| `python/` | coherent FFT, held-record and loop-gain figures, stress scan, headroom, HD3 model, model parameters and bench, input-frequency check, datasheet and sweep reports, with their tests |
 | `signoff/` | the sign-off configurations (`kea_hold.toml`, `core.toml`), the copy of the locked limits, and `pending` |
-| `sweep/` | the configurations of `make corners`, `make mc` and the crossed corners, outside `signoff/` so that CI does not run them |
+| `sweep/` | the configurations of `make corners` (the whole box, the crossings and every passive corner at 1.62 V, 105 C) and `make mc`, outside `signoff/` so that CI does not run them |
 | `tests/cases/` | the planted faults, each a patch that signoff applies to a copy, and a sweep file for the datasheet's tests |
-| `doc/` | datasheet, design review, failure notes, model, controller, noise budget, transient convergence, what limits the SFDR, corner, crossed-corner and mismatch runs |
+| `doc/` | datasheet, design review, failure notes, model, controller, bias, noise budget, long track and stopped clock, transient convergence, what limits the SFDR, corner, crossed-corner and mismatch runs |
 
 ## Notes
 
@@ -199,6 +199,14 @@ failed stands in `signoff/pending`.
 - The recorded `make corners` run finds the noise row missed at ff and fs, 1.62 V, 105 C (212.8 and
   211.5 uV), outside the five sign-off corners. It stands in `signoff/pending`. That run predates
   the controller and the resized VCMB replica.
+- Forced track (TEST_TRACK) and a clock stopped low may last at most 500 us, and a clock stopped
+  high at most 10 ms: nothing recharges the boost capacitors then, and leakage drains the gate
+  drive. The `long_track` bench judges each mode at its limit at 1.62 V, where the drive has the
+  least to lose (see the note on long track and stopped clock).
+- The `headroom` bench reads the operating point in hold with the outputs at VCM +- 0.3 V and
+  prints the smallest Vds - Vdsat over the 37 amplifier and bias devices whose role needs
+  saturation, picked by their gate nets (the CMFB holds only switches). Its project row asks for
+  100 mV at every corner (see the bias note).
 - The crossed-corner run (`doc/crossed_corners.rst`) found the output common mode up to 11 mV off
   VCM, which failed `startup` at sf with low passives, 1.62 V, 105 C. The VCMB replica was resized,
   and every crossing now settles (see the failure note on the output common-mode offset).
