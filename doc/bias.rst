@@ -200,18 +200,67 @@ decoupled), though no run separated that term. At ff_hot it reads 196.9 µV agai
 The gain at ss_hot and ff_hot falls by 0.5 to 0.8 dB, because the fold cascodes M9, M10 now keep 92
 and 107 mV there instead of 123 and 140 mV.
 
+Closing the row
+---------------
+
+Two limits were left by the references alone:
+
+- At ss_hot and ff_hot the amplifier's fold node had no 100 mV window. It must sit 100 mV above the
+  sinks' Vdsat (380 mV at ss_hot) and 100 mV plus the cascodes' Vdsat (153 mV) below XA, which the
+  output driver's Vgs holds at 0.725 V. The window was short by 7 mV at ss_hot and 3 mV at ff_hot,
+  and M8 shared the limit, because VDD − NCAS must cover its Vdsat.
+- M2 kept 77 mV at ss_cold, because PBIAS sits at 0.358 V and M2 had 281 mV of Vdsat at 10 µA on
+  W = 1.4 µm, L = 2 µm.
+
+The IBIAS mirror M1, M2 and the PCAS leg M6 are now three times wider (W = 4.2, 4.2 and 2.52 µm,
+the same currents), which gave 116.8 mV at ss_cold. The fold sinks M3, M4 and their bias copies
+M14, M17 and the multiplier's M10 are 1.3 times wider at the same currents, which lowers the sinks'
+Vdsat by about 55 mV and opens the window. NCAS then follows a lower Vgs, so R4 went from 78 to
+88 µm (NCAS = 1.44 Vgs), the value that balances the sinks at ff_hot against M8 at ss_hot. With the
+amplifier's pair at 171/0.35 µm, ``signoff sim signoff/kea_hold.toml headroom`` at the five
+corners (commit b5e965c, except that its drawn core was still the one before the longer recharge
+pfet) read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - R4
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 78 µm, sinks as before
+     - 131.4
+     - 117.0
+     - 83.3 (M8)
+     - 135.1
+     - 90.1 (M17)
+   * - 85 µm
+     - 141.1
+     - 117.5
+     - 111.6
+     - 146.2
+     - 99.0
+   * - 88 µm (adopted)
+     - 151.8
+     - 117.5
+     - 114.5
+     - 156.8
+     - 109.3
+   * - 90 µm
+     - 158.9
+     - 117.5
+     - 106.2 (M8)
+     - 163.8
+     - 116.2
+
+The wider sinks cost noise: 178.8 µV at ff_hot against 177.4 µV (``noise`` at ff_hot, ss_hot and
+ss_cold, the same commit), and the step error at ss_hot reads 0.0112 %.
+
 Open items
 ----------
 
-- At ss_hot and ff_hot the amplifier's fold node has no 100 mV window. It must sit 100 mV above the
-  sinks' Vdsat (380 mV at ss_hot) and 100 mV plus the cascodes' Vdsat (153 mV) below XA, which the
-  output driver's Vgs holds at 0.725 V. The window is short by 7 mV at ss_hot and 3 mV at ff_hot.
-  The amplifier's fold sinks M3, M4 (and the bias replicas M14, M17) or its cascodes M9, M10 (and
-  the bias replica M23) stay near 90 mV, and M8 shares the same limit, because VDD − NCAS must
-  cover its Vdsat where NCAS is the fold node plus the cascode's Vgs.
-- M2 keeps 77 mV at ss_cold, because PBIAS sits at 0.358 V and M2 has 281 mV of Vdsat at 10 µA on
-  W = 1.4 µm, L = 2 µm. Widening M1, M2 and M6 three times gave 193 mV in one exploration run with
-  a hand-edited netlist at ss_cold (not committed).
 - The crossed corners were not run here. A bias-only check of the change in ngspice (the cell alone
   with 1 pF on PCAS and 0.5 pF on NCAS, outside the configuration) read M12 at 71 to 78 mV at fs,
   1.62 V, 105 °C, because NBIAS follows the nfet there while PCAS follows only the pfet. It read
