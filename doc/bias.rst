@@ -215,7 +215,7 @@ Two limits were left by the references alone:
 The IBIAS mirror M1, M2 and the PCAS leg M6 are now three times wider (W = 4.2, 4.2 and 2.52 µm,
 the same currents), which gave 116.8 mV at ss_cold. The fold sinks M3, M4 and their bias copies
 M14, M17 and the multiplier's M10 are 1.3 times wider at the same currents, which lowers the sinks'
-Vdsat by about 55 mV and opens the window. NCAS then follows a lower Vgs, so R4 went from 78 to
+Vdsat by 42 to 46 mV at ss_hot and ff_hot and opens the window. NCAS then follows a lower Vgs, so R4 went from 78 to
 88 µm (NCAS = 1.44 Vgs), the value that balances the sinks at ff_hot against M8 at ss_hot. With the
 amplifier's pair at 171/0.35 µm, ``signoff sim signoff/kea_hold.toml headroom`` at the five
 corners (commit b5e965c, except that its drawn core was still the one before the longer recharge
