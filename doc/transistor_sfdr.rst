@@ -519,3 +519,19 @@ The residue of the previous sample is unchanged by the pair (10.6 % at ss_cold a
 against the 11.0 % and 6.6 % read from the held record above, 0.07 % at tt). It comes from the
 output short and the XA/XB short of the track phase, which this pass did not touch, and R9 found that
 a longer track does not move the ss_cold figure.
+
+After the headroom changes
+--------------------------
+
+The bias's new cascode references, the wider fold sinks (commit b5e965c) and the longer recharge
+pfet of ``bootsw`` moved the figures of the clean-clone CI run of b5e965c as follows. In its model
+bench the transistors' tt SFDR at reltol 1e-6 reads 108.91 dB against 114.58 dB before, with the
+largest spur a third harmonic that falls 13.9 dB at half scale, so the figure is the circuit's. The
+model reads 108.11 dB, 0.80 dB under it. The whole circuit's static cubic (``hold_transfer``) grew
+from -1.63e-5 to -4.11e-5 per V^2, so the compressive part of the held HD3 is what grew. The pair
+change alone read 112.55 dB at tt and the recharge pfet alone 111.82 dB, both at reltol 1e-5 and
+against 111.67 dB before, which points at the bias references or the wider sinks; no run has
+separated the two. The ``tran`` bench at reltol 1e-5 reads 108.0 dB at tt, 96.7 dB at ss_cold,
+105.6 dB at ss_hot, 111.2 dB at ff_cold and 108.6 dB at ff_hot in the same run. The row of 66 dB
+keeps 30 dB, the 100 dB aim of the slow corners stays missed at ss_cold, and the tt figure is
+worth a look in the next pass on this note.
