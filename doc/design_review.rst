@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading and hand calculation, against the
 specification alone. A second reading of the plan added three cases (C1 to C3), and a review of the
 first whole circuit, from its netlists, a rerun of ``tran`` with the plate and phase nodes saved and
-a whole CI run, added R1 to R7. Each finding below changed the design or its benches. None eases a
-limit. The last column names the bench and the figure that show the fix holding, with the corners
+a whole CI run, added R1 to R7. A review of the whole landed circuit (its netlists, the bias and
+bootstrap simulated at the sign-off corners, long forced-track runs, the held spectrum at ss_cold at
+reltol 1e-6 and ``make typ`` run as a new user would) added R8 to R14. Each finding below changed
+the design or its benches. None eases a limit. The last column names the bench and the figure that show the fix holding, with the corners
 at which the sign-off runs it.
 
 .. list-table::
@@ -258,26 +260,26 @@ reviewer ran small ngspice decks of its own on the kit's models.
      - Severity
      - Answer
      - Covered by
-   * - B1
+   * - RB1
      - At fs, 1.62 V, 105 C the bias cascode M12 keeps 71 to 78 mV (57 mV at the worst of 40
        mismatch samples), because PCAS follows the pfet only while M12's drain follows the nfet.
      - Medium
      - No change to the references. fs is not a sign-off corner; the whole-box run records it.
        A PCAS term that follows NBIAS is the fix if the crossings must keep 100 mV.
      - ``headroom`` in ``make corners``.
-   * - B2
+   * - RB2
      - The resistor corner moves independently of the transistors. At ss with low resistors, 0 C,
        the mirrors M11 and M15 keep 99 to 100 mV.
      - Low
      - No change; the bias note says so and the crossings are in the corner sweep.
      - ``headroom`` in ``make corners``.
-   * - B3
+   * - RB3
      - M8, which feeds NCAS, keeps 69 mV at fs with high resistors, 1.62 V, 105 C, and NCAS has a
        mismatch sigma of 10 mV.
      - Low
      - None needed: M8 stays saturated at 3 sigma, and NCAS is common to both halves.
      - ``headroom`` in ``make corners``.
-   * - S1
+   * - RS1
      - After the change the drive still decays, through the gate pull-down M12's off current
        (0.7 nA at ff, 105 C): 1.09 V after 1 ms at 1.62 V, so the track HD3 row fails after about
        1.6 ms. The proposal gave no limit.
@@ -286,13 +288,13 @@ reviewer ran small ngspice decks of its own on the kit's models.
        that limit. A longer M12 is left for its own review, because it sets the gate's fall at the
        sampling edge.
      - ``long_track``: ``track_drive_v`` at 500 us.
-   * - S2
+   * - RS2
      - The proposal named M7 as the remaining leak; it carries displacement current, and the leak
        left is M11 and M12.
      - Low
      - The note on long track and stopped clock names M11 and M12.
      - The same note.
-   * - S3
+   * - RS3
      - The off currents of the proposal did not reproduce outside signoff (47.5 pA against 5.7 pA
        for 5/0.25 um at ff, 105 C, a cut of 1430 times, not four orders).
      - Low
