@@ -1,7 +1,7 @@
 Corner sweep
 ============
 
-Made by ``make corners JOBS=6`` on commit 2d4ecae with the amplifier and decks of 0de4638 uncommitted, in 137 minutes of wall time, with ``python/sweep_report.py`` from the signoff output in ``build/corners``. The drawn cells (``kea_hold_core``) are simulated from their extracted layout, every other block from its schematic netlist. This run read the decks as they stood when it started: tran at reltol 1e-5 with a 0.2 ns largest step (CI uses 0.1 ns), step at reltol 1e-5 with 0.05 ns (CI uses 0.1 ns) and track at reltol 1e-4 with 0.02 ns (CI uses 0.05 ns). It shared the machine with a CI run and make mc for most of its time.
+Made by ``make corners BENCHES="noise step headroom"`` on commit 4afecff-dirty, in 14 minutes of wall time, with ``python/sweep_report.py`` from the signoff output in ``build/corners``. The drawn cells (``kea_hold_core``) are simulated from their extracted layout, every other block from its schematic netlist. Only noise, step and headroom were run; loop, amp, ota_cm and startup over the same box were not.
 
 .. list-table::
    :header-rows: 1
@@ -10,94 +10,20 @@ Made by ``make corners JOBS=6`` on commit 2d4ecae with the amplifier and decks o
      - Limit
      - Worst (corner)
      - Status
-   * - sfdr
-     - at least 66 dB
-     - no value
-     - missed at tt, ss_cold, ss_hot, ff_cold, ff_hot, tt_1v62_0c, tt_1v62_105c, tt_1v98_0c, tt_1v98_105c, ss_1v98_0c, ss_1v98_105c, ff_1v62_0c, ff_1v62_105c, sf_1v62_0c, sf_1v62_105c, sf_1v98_0c, sf_1v98_105c, fs_1v62_0c, fs_1v62_105c, fs_1v98_0c, fs_1v98_105c
-   * - switch_hd3
-     - at most -78 dBc
-     - -120.7 (ff_1v62_105c)
-     - met
    * - settling
      - at most 0.05 %
-     - 0.02068 (fs_1v62_0c)
+     - 0.01512 (fs_1v62_0c)
      - met
    * - noise
      - at most 200 uV
-     - 212.8 (ff_1v62_105c)
-     - missed at ff_1v62_105c, fs_1v62_105c
-   * - overstress
-     - at most 1 ns
-     - 0.1799 (ss_1v98_0c)
+     - 178.8 (ff_hot)
      - met
-   * - power
-     - at most 3.6 mW
-     - no value
-     - missed at tt, ss_cold, ss_hot, ff_cold, ff_hot, tt_1v62_0c, tt_1v62_105c, tt_1v98_0c, tt_1v98_105c, ss_1v98_0c, ss_1v98_105c, ff_1v62_0c, ff_1v62_105c, sf_1v62_0c, sf_1v62_105c, sf_1v98_0c, sf_1v98_105c, fs_1v62_0c, fs_1v62_105c, fs_1v98_0c, fs_1v98_105c
-   * - model_agreement
-     - at most 3 dB
-     - no value
-     - missed at tt, ss_cold, ss_hot, ff_cold, ff_hot, tt_1v62_0c, tt_1v62_105c, tt_1v98_0c, tt_1v98_105c, ss_1v98_0c, ss_1v98_105c, ff_1v62_0c, ff_1v62_105c, sf_1v62_0c, sf_1v62_105c, sf_1v98_0c, sf_1v98_105c, fs_1v62_0c, fs_1v62_105c, fs_1v98_0c, fs_1v98_105c
-   * - sfdr_stretch
-     - at least 72 dB
-     - no value
-     - stretch, gates nothing
-   * - function_tt
-     - 0.98 to 1.01
-     - no value
-     - missed at tt, ss_cold, ss_hot, ff_cold, ff_hot, tt_1v62_0c, tt_1v62_105c, tt_1v98_0c, tt_1v98_105c, ss_1v98_0c, ss_1v98_105c, ff_1v62_0c, ff_1v62_105c, sf_1v62_0c, sf_1v62_105c, sf_1v98_0c, sf_1v98_105c, fs_1v62_0c, fs_1v62_105c, fs_1v98_0c, fs_1v98_105c
-   * - function
-     - 0.98 to 1.01
-     - no value
-     - missed at tt, ss_cold, ss_hot, ff_cold, ff_hot, tt_1v62_0c, tt_1v62_105c, tt_1v98_0c, tt_1v98_105c, ss_1v98_0c, ss_1v98_105c, ff_1v62_0c, ff_1v62_105c, sf_1v62_0c, sf_1v62_105c, sf_1v98_0c, sf_1v98_105c, fs_1v62_0c, fs_1v62_105c, fs_1v98_0c, fs_1v98_105c
-   * - loop_stability
-     - at least 60 deg
-     - 70.66 (fs_1v62_0c)
-     - met
-   * - cm_stability
-     - at least 45 deg
-     - 107 (ff_cold)
-     - met
-   * - startup
-     - at most 5 us
-     - no value
-     - missed at tt, ss_cold, ss_hot, ff_cold, ff_hot, tt_1v62_0c, tt_1v62_105c, tt_1v98_0c, tt_1v98_105c, ss_1v98_0c, ss_1v98_105c, ff_1v62_0c, ff_1v62_105c, sf_1v62_0c, sf_1v62_105c, sf_1v98_0c, sf_1v98_105c, fs_1v62_0c, fs_1v62_105c, fs_1v98_0c, fs_1v98_105c
-   * - logic_bench
-     - at most 0
-     - no value
-     - missed at tt, ss_cold, ss_hot, ff_cold, ff_hot, tt_1v62_0c, tt_1v62_105c, tt_1v98_0c, tt_1v98_105c, ss_1v98_0c, ss_1v98_105c, ff_1v62_0c, ff_1v62_105c, sf_1v62_0c, sf_1v62_105c, sf_1v98_0c, sf_1v98_105c, fs_1v62_0c, fs_1v62_105c, fs_1v98_0c, fs_1v98_105c
-   * - logic_reset
-     - at most 0
-     - no value
-     - missed at tt, ss_cold, ss_hot, ff_cold, ff_hot, tt_1v62_0c, tt_1v62_105c, tt_1v98_0c, tt_1v98_105c, ss_1v98_0c, ss_1v98_105c, ff_1v62_0c, ff_1v62_105c, sf_1v62_0c, sf_1v62_105c, sf_1v98_0c, sf_1v98_105c, fs_1v62_0c, fs_1v62_105c, fs_1v98_0c, fs_1v98_105c
-   * - logic_setup_slack
-     - at least 0 ns
-     - no value
-     - missed at tt, ss_cold, ss_hot, ff_cold, ff_hot, tt_1v62_0c, tt_1v62_105c, tt_1v98_0c, tt_1v98_105c, ss_1v98_0c, ss_1v98_105c, ff_1v62_0c, ff_1v62_105c, sf_1v62_0c, sf_1v62_105c, sf_1v98_0c, sf_1v98_105c, fs_1v62_0c, fs_1v62_105c, fs_1v98_0c, fs_1v98_105c
-   * - logic_hold_slack
-     - at least 0 ns
-     - no value
-     - missed at tt, ss_cold, ss_hot, ff_cold, ff_hot, tt_1v62_0c, tt_1v62_105c, tt_1v98_0c, tt_1v98_105c, ss_1v98_0c, ss_1v98_105c, ff_1v62_0c, ff_1v62_105c, sf_1v62_0c, sf_1v62_105c, sf_1v98_0c, sf_1v98_105c, fs_1v62_0c, fs_1v62_105c, fs_1v98_0c, fs_1v98_105c
-   * - logic_route
-     - at most 0
-     - no value
-     - missed at tt, ss_cold, ss_hot, ff_cold, ff_hot, tt_1v62_0c, tt_1v62_105c, tt_1v98_0c, tt_1v98_105c, ss_1v98_0c, ss_1v98_105c, ff_1v62_0c, ff_1v62_105c, sf_1v62_0c, sf_1v62_105c, sf_1v98_0c, sf_1v98_105c, fs_1v62_0c, fs_1v62_105c, fs_1v98_0c, fs_1v98_105c
-   * - junction_forward
-     - at most 300 mV
-     - 263.9 (ff_1v62_0c)
-     - met
-   * - amp_gain
-     - at least 70 dB
-     - 90.43 (sf_1v62_105c)
-     - met
-   * - switch_hd3_model
-     - at most -90 dBc
-     - -114.7 (ss_hot)
-     - met
-   * - fold_cm_stability
-     - at least 45 deg
-     - 107 (ff_1v62_105c)
-     - met
+   * - headroom
+     - at least 100 mV
+     - 97.78 (sf_1v62_0c)
+     - missed at sf_1v62_0c
+
+Rows of benches that this sweep did not run: sfdr, switch_hd3, overstress, power, model_agreement, sfdr_stretch, function_tt, function, loop_stability, cm_stability, startup, logic_bench, logic_reset, logic_setup_slack, logic_hold_slack, logic_route, junction_forward, amp_gain, switch_hd3_model, long_track_drive, long_hold_change, fold_cm_stability.
 
 Every figure at every corner, the worst of each row in bold:
 
@@ -105,508 +31,146 @@ Every figure at every corner, the worst of each row in bold:
    :header-rows: 1
 
    * - Corner
-     - sfdr
-     - switch_hd3
      - settling
      - noise
-     - overstress
-     - power
-     - model_agreement
-     - sfdr_stretch
-     - function_tt
-     - function
-     - loop_stability
-     - cm_stability
-     - startup
-     - logic_bench
-     - logic_reset
-     - logic_setup_slack
-     - logic_hold_slack
-     - logic_route
-     - junction_forward
-     - amp_gain
-     - switch_hd3_model
-     - fold_cm_stability
+     - headroom
    * - tt
-     - no value
-     - -131.2
-     - 0.0001
-     - 155
-     - 0.1427
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 76.67
-     - 109.3
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 237.7
-     - 98.85
-     - -120
-     - 108.9
-   * - ss_cold
-     - no value
-     - -125.2
-     - 0.005533
-     - 136.9
-     - 0.1799
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 75.77
-     - 108
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 221.3
-     - 99.13
-     - -116.8
-     - 110.1
-   * - ss_hot
-     - no value
-     - -127
-     - 0.01753
-     - 162.4
-     - 0.1641
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 76.5
-     - 109.7
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 220.7
-     - 91.92
-     - **-114.7**
-     - 109.2
-   * - ff_cold
-     - no value
-     - -138.1
-     - 0.0001833
-     - 159.9
-     - 0.1168
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 75.78
-     - **107**
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 263.9
-     - 100.1
-     - -125.3
-     - 107.9
-   * - ff_hot
-     - no value
-     - -126.9
-     - 0.0002167
-     - 196.1
-     - 0.1062
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 74.66
-     - 108.3
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 261.2
-     - 92.4
-     - -119.8
-     - 107.1
-   * - tt_1v62_0c
-     - no value
-     - -129
-     - 0.001317
+     - 0.001283
      - 147.5
-     - 0.1445
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 75.5
-     - 107.7
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 239.2
-     - 98.65
-     - -118
-     - 109
+     - 151.8
+   * - ss_cold
+     - 0.0046
+     - 130.9
+     - 117.5
+   * - ss_hot
+     - 0.0112
+     - 154.8
+     - 114.5
+   * - ff_cold
+     - 0.0006
+     - 151.2
+     - 156.8
+   * - ff_hot
+     - 0.00035
+     - **178.8**
+     - 109.3
+   * - tt_1v62_0c
+     - 0.002417
+     - 140.4
+     - 122.7
    * - tt_1v62_105c
-     - no value
-     - -134.1
-     - 0.0006333
-     - 180.6
-     - 0.1346
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 75.35
-     - 109.2
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 240.7
-     - 91.35
-     - -115.4
-     - 108.1
+     - 0.0022
+     - 165.7
+     - 115.6
    * - tt_1v98_0c
-     - no value
-     - -133.1
-     - 8.333e-05
-     - 148.1
-     - 0.1445
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 77.59
-     - 107.8
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 239.2
-     - 101.2
-     - -123.2
-     - 109.2
+     - 0.0009833
+     - 140.6
+     - 165.5
    * - tt_1v98_105c
-     - no value
-     - -136.6
-     - 0.0004
-     - 176.6
-     - 0.1346
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 76.73
-     - 109
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 240.7
-     - 92.77
-     - -120.6
-     - 108.3
+     - 0.0005167
+     - 165.9
+     - 119.1
    * - ss_1v98_0c
-     - no value
-     - -130
-     - 0.0009
-     - 137.6
-     - **0.1799**
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 78.36
-     - 109
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 221.3
-     - 102.1
-     - -122.3
-     - 110.4
+     - 0.0006667
+     - 131.3
+     - 172.5
    * - ss_1v98_105c
-     - no value
-     - -130.6
-     - 0.00145
-     - 162.7
-     - 0.1641
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 78.09
-     - 109.8
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 220.7
-     - 93.13
-     - -120
-     - 109.4
+     - 0.002067
+     - 155
+     - 111.8
    * - ff_1v62_0c
-     - no value
-     - -133.8
-     - 8.333e-05
-     - 159.5
-     - 0.1168
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 74.21
-     - 107.8
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - **263.9**
-     - 98.31
-     - -120.1
-     - 107.8
+     - 0.001
+     - 151
+     - 127.3
    * - ff_1v62_105c
-     - no value
-     - **-120.7**
-     - 0.0004
-     - **212.8 (missed)**
-     - 0.1062
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 73.46
-     - 108.4
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 261.2
-     - 91.74
-     - -114.7
-     - **107**
+     - 0.0009167
+     - 178.7
+     - 106.2
    * - sf_1v62_0c
-     - no value
-     - -128.2
-     - 0.001117
-     - 148.6
-     - 0.1498
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 79.33
-     - 107.5
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 236.1
-     - 97.63
-     - -118.4
-     - 108.2
+     - 0.001833
+     - 141.4
+     - **97.78 (missed)**
    * - sf_1v62_105c
-     - no value
-     - -130.6
-     - 0.001417
-     - 175.9
-     - 0.1408
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 78.1
-     - 109.6
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 246.4
-     - **90.43**
-     - -115.8
-     - 107.7
+     - 0.0006167
+     - 166.4
+     - 111.7
    * - sf_1v98_0c
-     - no value
-     - -133.1
-     - 0.001017
-     - 149.5
-     - 0.1498
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 81.45
-     - 108.6
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 236.1
-     - 100.6
-     - -123.5
-     - 108.7
+     - 0.0009167
+     - 141.8
+     - 161.9
    * - sf_1v98_105c
-     - no value
-     - -133.6
-     - 0.002217
-     - 176
-     - 0.1408
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 79.49
-     - 110.2
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 246.4
-     - 91.88
-     - -121
-     - 107.9
+     - 0.0003667
+     - 166.7
+     - 108.8
    * - fs_1v62_0c
-     - no value
-     - -130.7
-     - **0.02068**
-     - 146.5
-     - 0.1394
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - **70.66**
-     - 107.6
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 223.9
-     - 99.51
-     - -117.5
-     - 109.8
+     - **0.01512**
+     - 139.5
+     - 143.6
    * - fs_1v62_105c
-     - no value
-     - -124.5
-     - 0.006667
-     - 211.5 (missed)
-     - 0.127
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 72.11
-     - 109.1
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 222.4
-     - 93.24
-     - -115
-     - 108.6
+     - 0.01462
+     - 165.1
+     - 114.4
    * - fs_1v98_0c
-     - no value
-     - -132.8
-     - 0.00235
-     - 146.9
-     - 0.1394
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 72.79
-     - 107.3
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 223.9
-     - 101.7
-     - -122.9
-     - 109.8
+     - 0.00145
+     - 139.6
+     - 168.8
    * - fs_1v98_105c
-     - no value
-     - -130.5
-     - 0.0018
-     - 184.9
-     - 0.127
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 73.52
-     - 108
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - 222.4
-     - 94.1
-     - -120.3
-     - 108.7
+     - 0.004583
+     - 165.2
+     - 122.5
+   * - ss_rclow_1v62_0c
+     - 0.005283
+     - 150.7
+     - 101.7
+   * - ss_rclow_1v62_105c
+     - 0.0021
+     - 178
+     - 104.6
+   * - ff_rchigh_1v62_105c
+     - 0.01
+     - 156.7
+     - 113.5
+   * - ff_rchigh_1v98_0c
+     - 0.004917
+     - 133.3
+     - 169.6
+   * - sf_rclow_1v62_105c
+     - 0.0009667
+     - 178.5
+     - 102.6
+   * - sf_rchigh_1v62_105c
+     - 0.0119
+     - 156.6
+     - 104.4
+   * - fs_rclow_1v62_0c
+     - 0.01133
+     - 150.6
+     - 138.8
+   * - fs_rchigh_1v62_0c
+     - 0.01105
+     - 130.5
+     - 136.9
+   * - tt_rclow_1v62_105c
+     - 0.001167
+     - 178.2
+     - 106.1
+   * - tt_rchigh_1v62_105c
+     - 0.00035
+     - 155.6
+     - 115.4
+   * - ss_rctyp_1v62_105c
+     - 0.01125
+     - 165.2
+     - 114.8
+   * - ff_rctyp_1v62_105c
+     - 0.00045
+     - 166.6
+     - 115.1
+   * - fs_rclow_1v62_105c
+     - 0.0025
+     - 178
+     - 107.7
+   * - fs_rchigh_1v62_105c
+     - 0.01327
+     - 154.6
+     - 105.9
