@@ -179,6 +179,67 @@ at which the sign-off runs it.
        ``amp``. The keepers of nodes inside the drawn core follow the extracted names, and both benches
        stop if a kept gate does not read boosted.
      - Every bench of ``signoff/kea_hold.toml``.
+   * - R8
+     - Noise missed inside the specified range: ``make corners`` read 212.8 uV at ff, 1.62 V, 105 C
+       and 211.5 uV at fs, 1.62 V, 105 C, and P1 put fs with low passives there at 217 to 228 uV,
+       against 200. The sign-off corners kept 4 uV at ff_hot.
+     - High
+     - Mostly the bench: its 1 Gohm keepers let leakage at 105 C pull the flip switches' gates down
+       in the ``.noise`` operating point, so their channel noise read up to 88 uV a side. The bench
+       now keeps those nodes through 100 kohm, servos the output common mode to VCM and fails a run
+       whose kept gates or common mode move. The input pair went from 190/0.5 to 171/0.35 um, which
+       raises beta from 0.646 to 0.726 at ff_hot at more gm1. Worst noise 178.8 uV (ff_hot) over
+       the five sign-off corners (CI run of b5e965c) and over all 35 points of ``make corners``.
+     - ``noise``: ``vn_uv`` at every corner, with ``flip_gate_drift_mv`` and ``hold_out_cm_v``;
+       ``make corners BENCHES="noise step headroom"`` (the corner sweep note).
+   * - R9
+     - At ss_cold the held HD3 is the hold amplifier's large-signal tail at the read instant: SFDR
+       95.6 dB at reltol 1e-5 and 95.8 dB at 1e-6, against an aim of 100 dB at every sign-off
+       corner. The output keeps 11 % of the previous sample when the next hold starts.
+     - Medium
+     - Not closed. The input pair at 171/0.35 um (more gm1 at less gate area) cut the 40 ns step
+       error at ss_hot from 0.032 % to 0.011 %, but ss_cold reads 96.2 dB at reltol 1e-6 (commit
+       273d970, ``tran`` through ``signoff sim`` with the deck at 1e-6). A longer track did not move
+       it. The note on what limits the held SFDR gives the runs; the row of 66 dB keeps 30 dB.
+     - ``tran``: ``sfdr_db`` at every corner; ``step``: ``residue_pct``, the previous sample's share
+       of the output when the next hold starts, at every corner.
+   * - R10
+     - The pfet cascode bias PCAS was set by a device in triode: the PCAS diode M7 (W = 1, L = 3)
+       could not carry its 10 uA within the supply, so M6 sat at Vds 60 mV against 282 mV of
+       Vdsat, and the NCAS branch's cascode M9 at -35 to -231 mV of Vds - Vdsat. The folding sinks
+       kept 50 to 69 mV.
+     - Medium
+     - PCAS comes from a replica of the pfet cascodes between two equal poly resistors with a 6 uA
+       leg, so it rises with temperature as the pfet thresholds fall. NCAS comes from a Vgs
+       multiplier (1.44 Vgs) at the folding sinks' density, with no cascode in its branch. The IBIAS
+       mirror is three times wider so that M2 keeps its margin under PBIAS, and the folding sinks
+       1.3 times wider so that the folding node has 100 mV each side. Worst 109.3 mV (ff_hot) in
+       the CI run of b5e965c; ``make corners`` reads 97.8 mV at sf, 1.62 V, 0 C, which stands in
+       the pending list. See the bias note.
+     - ``headroom``: ``margin_mv`` (the project's row ``headroom``, at least 100 mV) at every
+       corner, over 37 devices picked by role.
+   * - R11
+     - With TEST_TRACK held or CLK stopped low nothing recharges the boost capacitors, and at ff,
+       1.62 V, 105 C the input switch's drive fell from 1.46 V to 0.64 V in 100 us. The leak was the
+       recharge pfet M4 (W = 3, L = 0.15) standing at Vgs = 0 with the input across it (18 nA).
+       CLK stopped high drains the flip switches the same way.
+     - Medium
+     - M4 is 5 um by 0.25 um, with the same recharge current in hold and about 1400 times less off
+       current, drawn so in the core. The datasheet states 500 us for forced track and CLK stopped
+       low and 10 ms for CLK stopped high. See the note on long track and stopped clock.
+     - ``long_track``: ``track_drive_v`` after 500 us (``long_track_drive``, at least 1.11 V) and
+       ``hold_change_uv`` after 10 ms (``long_hold_change``, at most 300 uV), both at 1.62 V at every
+       corner.
+   * - R12
+     - The flip switches were simulated without the loads that the same cell carries when drawn
+       (G 32 fF, CT 94 fF, P 21 fF, PWB 136 fF per switch), and the amplifier and the CMFB without
+       wiring.
+     - Low
+     - ``flipsw`` carries the drawn cell's loads on its internal nodes, and ``kea_hold`` carries
+       wiring estimated from a floorplan of the amplifier and the CMFB (10 fF on each island, 57 fF
+       on each amplifier output, 88 fF across each Miller capacitor). With them the step error at
+       ss_hot rose from 0.018 % to 0.032 % before the pair change (see the noise budget note).
+     - ``stress``, ``step`` and ``loop`` at every corner.
    * - R13
      - The HD3 model row took typed-in capacitances at every corner (Cgg 143 fF against Cboost
        1.57 pF, k = 0.083, and a gate drive of 0.917 VDD), while the model bench measured a share of
@@ -198,51 +259,6 @@ at which the sign-off runs it.
        is built, and prints the odd bin that it snaps to. ``tran`` prints the input frequency that it
        ran as ``fin_hz``.
      - ``python/tests/test_input_bin.py``; ``tran``: ``fin_hz`` at every corner.
-   * - R10
-     - The pfet cascode bias PCAS was set by a device in triode: the PCAS diode M7 (W = 1, L = 3)
-       could not carry its 10 uA within the supply, so M6 sat at Vds 60 mV against 282 mV of
-       Vdsat, and the NCAS branch's cascode M9 at -35 to -231 mV of Vds - Vdsat. The folding sinks
-       kept 50 to 69 mV.
-     - Medium
-     - PCAS comes from a replica of the pfet cascodes between two equal poly resistors with a 6 uA
-       leg, so it rises with temperature as the pfet thresholds fall. NCAS comes from a Vgs
-       multiplier (1.39 Vgs) at the folding sinks' density, with no cascode in its branch. The IBIAS
-       mirror is three times wider so that M2 keeps its margin under PBIAS. See the bias note.
-     - ``headroom``: ``margin_mv`` (the project's row ``headroom``, at least 100 mV) at every
-       corner, over 37 devices picked by role.
-   * - R11
-     - With TEST_TRACK held or CLK stopped low nothing recharges the boost capacitors, and at ff,
-       1.62 V, 105 C the input switch's drive fell from 1.46 V to 0.64 V in 100 us. The leak was the
-       recharge pfet M4 (W = 3, L = 0.15) standing at Vgs = 0 with the input across it (18 nA).
-       CLK stopped high drains the flip switches the same way.
-     - Medium
-     - M4 is 5 um by 0.25 um, with the same recharge current in hold and about 1400 times less off
-       current, drawn so in the core. The datasheet states 500 us for forced track and CLK stopped
-       low and 10 ms for CLK stopped high. See the note on long track and stopped clock.
-     - ``long_track``: ``track_drive_v`` after 500 us (``long_track_drive``, at least 1.11 V) and
-       ``hold_change_uv`` after 10 ms (``long_hold_change``, at most 300 uV), both at 1.62 V at every
-       corner.
-   * - R9
-     - At ss_cold the held HD3 is the hold amplifier's large-signal tail at the read instant: SFDR
-       95.6 dB at reltol 1e-5 and 95.8 dB at 1e-6, against an aim of 100 dB at every sign-off
-       corner. The output keeps 11 % of the previous sample when the next hold starts.
-     - Medium
-     - Not closed. The input pair at 171/0.35 um (more gm1 at less gate area) cut the 40 ns step
-       error at ss_hot from 0.032 % to 0.011 %, but ss_cold reads 96.2 dB at reltol 1e-6 (commit
-       273d970, ``tran`` through ``signoff sim`` with the deck at 1e-6). A longer track did not move
-       it. The note on what limits the held SFDR gives the runs; the row of 66 dB keeps 30 dB.
-     - ``tran``: ``sfdr_db`` at every corner; ``step``: ``residue_pct``, the previous sample's share
-       of the output when the next hold starts, at every corner.
-   * - R12
-     - The flip switches were simulated without the loads that the same cell carries when drawn
-       (G 32 fF, CT 94 fF, P 21 fF, PWB 136 fF per switch), and the amplifier and the CMFB without
-       wiring.
-     - Low
-     - ``flipsw`` carries the drawn cell's loads on its internal nodes, and ``kea_hold`` carries
-       wiring estimated from a floorplan of the amplifier and the CMFB (10 fF on each island, 57 fF
-       on each amplifier output, 88 fF across each Miller capacitor). With them the step error at
-       ss_hot rose from 0.018 % to 0.032 % before the pair change (see the noise budget note).
-     - ``stress``, ``step`` and ``loop`` at every corner.
 
 Review of the changed blocks
 ----------------------------
