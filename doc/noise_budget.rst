@@ -17,9 +17,9 @@ analysis and its devices are silent in transient. The ``noise`` bench adds two t
 The voltage across the capacitors in track, which the bench used to scale by 1/sqrt(beta), is
 printed too. It is not the sampled quantity, and it reads about 20 % under the charge.
 
-The table below comes from the ``noise`` bench of one ``.ci/run`` on a clean clone of commit 221ac76,
-on the extracted core and the schematic netlists of the other blocks. All noise figures are in uV
-rms differential.
+The table below comes from the ``noise`` bench of the ``.ci/run`` on a clean clone of commit
+b5e965c, on the extracted core and the schematic netlists of the other blocks with their estimated
+wire loads. All noise figures are in uV rms differential.
 
 .. list-table::
    :header-rows: 1
@@ -34,55 +34,58 @@ rms differential.
      - Hold term
      - Total
    * - tt
-     - 0.666
+     - 0.742
      - 1.017
      - 79.9
-     - 99.7
-     - 110.6
-     - 110.6
-     - 108.6
-     - 155.0
+     - 94.5
+     - 104.8
+     - 104.8
+     - 103.7
+     - 147.5
    * - ss_cold
-     - 0.687
+     - 0.761
      - 1.144
      - 72.4
-     - 89.2
-     - 98.0
-     - 98.0
-     - 95.6
-     - 136.9
+     - 84.7
+     - 93.1
+     - 93.1
+     - 92.1
+     - 130.9
    * - ss_hot
-     - 0.699
+     - 0.770
      - 1.144
-     - 86.4
-     - 105.6
-     - 114.3
-     - 114.3
-     - 115.4
-     - 162.4
+     - 86.1
+     - 100.2
+     - 108.9
+     - 108.9
+     - 110.0
+     - 154.8
    * - ff_cold
-     - 0.635
+     - 0.715
      - 0.898
-     - 76.7
-     - 96.1
-     - 115.1
-     - 115.1
-     - 111.1
-     - 159.9
+     - 76.6
+     - 91.0
+     - 108.4
+     - 108.4
+     - 105.4
+     - 151.2
    * - ff_hot
-     - 0.649
+     - 0.725
      - 0.898
-     - 97.3
-     - 123.7
-     - 133.9
-     - 133.9
-     - 143.3
-     - 196.1
+     - 96.9
+     - 116.6
+     - 126.7
+     - 126.7
+     - 126.2
+     - 178.8
 
-The limit is 200 uV. ff_hot is the worst corner and has the least margin (4 uV), because both
-terms are largest there: the temperature raises kT, the lowest beta raises the track term, and the
-fastest devices give the loop its widest noise band. The amplifier's attempts are recorded in the
-failure note on the hold amplifier's noise.
+The limit is 200 uV. ff_hot is the worst corner, 21 uV under it, because both terms are largest
+there: the temperature raises kT, the lowest beta raises the track term, and the fastest devices
+give the loop its widest noise band. Over the whole box (``make corners``, 35 points, the corner
+sweep note) the worst is the same 178.8 uV. The 15 points at 1.62 V and 105 C read 154.6 to
+178.7 uV, set by the capacitor corner far more than by the transistors: 154.6 to 156.7 uV with
+high passives, 165.1 to 166.6 uV with typical ones and 178.0 to 178.7 uV with low ones. The design of commit 221ac76 read 196.1 uV at ff_hot on the bench as it then was; the
+passes that brought it here are in the failure note on the hold amplifier's noise.
 
 The hold term's operating point
 -------------------------------
