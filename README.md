@@ -56,51 +56,56 @@ sign-off, which `make test` runs. The deck, its log and the held record are in
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 75e2765 with an empty
+Every figure below comes from one run of `.ci/run` on a clean clone of commit b5e965c with an empty
 HOME, which ran `signoff run` on `signoff/core.toml` and `signoff/kea_hold.toml`; both ended
-`SIGNOFF PASS`. `make test` took 43 minutes of wall time and 282 CPU-minutes (user and system,
-ngspice included) on 8 cores, beside one ngspice run at low priority. The datasheet,
-`doc/datasheet.md`, is written from the same run (`doc/runs/`), and the table below is the same as
-its table. Every bench of the whole circuit
-simulates the drawn core from its extraction (Magic, capacitance only) and the other blocks from
-their schematic netlists with estimated wire loads. The worst column is the worst of tt, ss_cold
-(ss, 1.62 V, 0 C), ss_hot (ss, 1.62 V, 105 C), ff_cold (ff, 1.98 V, 0 C) and ff_hot (ff, 1.98 V,
-105 C), and the stress rows run every corner at 1.98 V. The SFDR at tt reads 2.9 dB low at the
-`tran` bench's reltol of 1e-5: it converges at 114.6 dB, the figure that the model bench compares
-with (see the note on transient convergence). All four planted faults were caught in that run.
+`SIGNOFF PASS`. `make test` took 53 minutes of wall time and 330 CPU-minutes (user and system,
+ngspice included) on 8 cores, beside a corner sweep and a `tran` run at lower priority. The
+datasheet, `doc/datasheet.md`, is written from the same run (`doc/runs/`), and the table below is
+the same as its table. Every bench of the whole circuit simulates the drawn core from its
+extraction (Magic, capacitance only) and the other blocks from their schematic netlists with
+estimated wire loads. The worst column is the worst of tt, ss_cold (ss, 1.62 V, 0 C), ss_hot (ss,
+1.62 V, 105 C), ff_cold (ff, 1.98 V, 0 C) and ff_hot (ff, 1.98 V, 105 C); the stress rows run every
+corner at 1.98 V and the long-track rows at 1.62 V. The SFDR at tt reads 0.9 dB low at the `tran`
+bench's reltol of 1e-5: the model bench's own run at 1e-6 reads 108.9 dB (see the note on
+transient convergence). All four planted faults were caught in that run.
 
 | Row | Limit | Typical | Worst (corner) | Source | Status |
 |---|---|---|---|---|---|
-| sfdr | at least 66 dB | 111.7 dB | 95.63 dB (ss_cold) | transistors, extracted core | met |
+| sfdr | at least 66 dB | 108 dB | 96.67 dB (ss_cold) | transistors, extracted core | met |
 | switch_hd3 | at most -78 dBc | -130.9 dBc | -124.7 dBc (ss_cold) | transistors, extracted core | met |
-| settling | at most 0.05 % | 0.0001167 % | 0.0182 % (ss_hot) | transistors, extracted core | met |
-| offset_sigma | at most 2 mV | 1.509 mV (sigma of 30 samples) | tt only | transistors, extracted core | met |
-| noise | at most 200 uV | 155 uV | 196.5 uV (ff_hot) | transistors, extracted core | met |
-| overstress (1.98 V) | at most 1 ns | 0.1424 ns | 0.1799 ns (ss_cold vdd=1.98) | transistors, extracted core | met |
-| power | at most 3.6 mW | 3.099 mW | tt only | transistors, extracted core | met |
-| model_agreement | at most 3 dB | 0.8898 dB | tt only | model in Icarus and Verilator, against the transistors | met |
-| sfdr_stretch | at least 72 dB | 111.7 dB | tt only | transistors, extracted core | met (stretch, gates nothing) |
+| settling | at most 0.05 % | 0.001283 % | 0.0112 % (ss_hot) | transistors, extracted core | met |
+| offset_sigma | at most 2 mV | 1.631 mV (sigma of 30 samples) | tt only | transistors, extracted core | met |
+| noise | at most 200 uV | 147.5 uV | 178.8 uV (ff_hot) | transistors, extracted core | met |
+| overstress (1.98 V) | at most 1 ns | 0.139 ns | 0.1722 ns (ss_cold vdd=1.98) | transistors, extracted core | met |
+| power | at most 3.6 mW | 3.155 mW | tt only | transistors, extracted core | met |
+| model_agreement | at most 3 dB | 0.8046 dB | tt only | model in Icarus and Verilator, against the transistors | met |
+| sfdr_stretch | at least 72 dB | 108 dB | tt only | transistors, extracted core | met (stretch, gates nothing) |
 | function_tt | 0.98 to 1.01 | 1.001 | tt only | transistors, extracted core | met |
 | function | 0.98 to 1.01 | 1.001 | 1.001 (ff_cold) | transistors, extracted core | met |
-| loop_stability | at least 60 deg | 76.67 deg | 74.67 deg (ff_hot) | transistors, extracted core | met |
-| cm_stability | at least 45 deg | 109.3 deg | 107.9 deg (ss_cold) | transistors, extracted core | met |
+| loop_stability | at least 60 deg | 74.99 deg | 72.54 deg (ff_hot) | transistors, extracted core | met |
+| cm_stability | at least 45 deg | 108.2 deg | 107.3 deg (ff_cold) | transistors, extracted core | met |
 | startup | at most 5 us | 0.395 us | 0.495 us (ff_hot) | transistors, extracted core | met |
 | logic_bench | at most 0 | 0 | no corner (event-driven) | Icarus and Verilator | met |
 | logic_reset | at most 0 | 0 | no corner (event-driven) | Icarus | met |
 | logic_setup_slack | at least 0 ns | 9.39 ns | the figure is the worse of ss_100C_1v60 and ff_n40C_1v95 | OpenROAD | met |
 | logic_hold_slack | at least 0 ns | 0.1028 ns | the figure is the worse of ss_100C_1v60 and ff_n40C_1v95 | OpenROAD | met |
 | logic_route | at most 0 | 0 | no corner (routing) | OpenROAD | met |
-| junction_forward (1.98 V) | at most 300 mV | 239.4 mV | 264.2 mV (ff_cold vdd=1.98) | transistors, extracted core | met |
-| amp_gain | at least 70 dB | 98.85 dB | 91.92 dB (ss_hot) | transistors, extracted core | met |
-| switch_hd3_model | at most -90 dBc | -120 dBc | -114.7 dBc (ss_hot) | model (HD3 equation on an ngspice Vth sweep of nfet_01v8) | met |
-| fold_cm_stability | at least 45 deg | 108.9 deg | 107.1 deg (ff_hot) | transistors, schematic | met |
+| headroom | at least 100 mV | 151.8 mV | 109.3 mV (ff_hot) | transistors, extracted core | met |
+| junction_forward (1.98 V) | at most 300 mV | 245.7 mV | 273.4 mV (ff_cold vdd=1.98) | transistors, extracted core | met |
+| amp_gain | at least 70 dB | 98.74 dB | 91.28 dB (ss_hot) | transistors, extracted core | met |
+| switch_hd3_model | at most -90 dBc | -130.7 dBc | -124.7 dBc (ss_hot) | model (HD3 equation on an ngspice Vth sweep of nfet_01v8) | met |
+| long_track_drive (1.62 V) | at least 1.11 V | 1.459 V | 1.257 V (ff_hot vdd=1.62) | transistors, extracted core | met |
+| long_hold_change (1.62 V) | at most 300 uV | 19.95 uV | 130.5 uV (ff_cold vdd=1.62) | transistors, extracted core | met |
+| fold_cm_stability | at least 45 deg | 110.5 deg | 108.1 deg (ff_hot) | transistors, schematic | met |
 
 In the table above, the rows below the specification's are the project's own. `amp_gain` is the
 amplifier budget of the design review, `switch_hd3_model` is the sizing check of the switch from the
 HD3 model, `junction_forward` is the largest forward bias of any bulk, well or deep n-well junction
 at 1.98 V, and `fold_cm_stability` is the phase margin of the amplifier's first-stage common-mode
-loop. `model_agreement` compares the model's SFDR at 4.921875 MHz (113.69 dB in Icarus and
-Verilator) with the transistors' in the model bench's own run at reltol 1e-6 (114.58 dB). Rows not
+loop, `headroom` the smallest saturation margin of the biased devices in hold, and the two
+long-track rows judge forced track and a stopped clock at their stated limits.
+`model_agreement` compares the model's SFDR at 4.921875 MHz (108.11 dB in Icarus and Verilator)
+with the transistors' in the model bench's own run at reltol 1e-6 (108.91 dB). Rows not
 met and parts not built are listed, each with its reason, in `signoff/pending`, which CI prints.
 
 The drawn core (`make core`) holds both input switches with their boost capacitors, the two 1 pF
@@ -108,14 +113,18 @@ sampling capacitors and the bottom-plate switches, mirror-symmetric about one ve
 113.2 um by 59.8 um (6780 um2 as signoff measures it), DRC clean in the kit's KLayout deck and
 Magic's full rules, and matched by LVS. `signoff/core.toml` signs it off on its own at tt, ss_hot and
 ff_cold with one row, the input switches' track-mode HD3 across the sampling capacitors:
--129.4 dBc at tt, -124.9 dBc at ss_hot and -136.0 dBc at ff_cold in the same CI run, all on the
+-129.4 dBc at tt, -124.5 dBc at ss_hot and -136.2 dBc at ff_cold in the same CI run, all on the
 extracted core, against the specification's -78 dBc.
 
 ![The drawn core](doc/kea_hold_core.png)
 
-`make corners` and `make mc` run the same benches over the whole box (every process corner at both
-supplies and both temperatures) and over fixed-seed mismatch. Their last runs are recorded in
-`doc/corners.rst` and `doc/mismatch.rst`.
+`make corners` and `make mc` run the same benches over the whole box and over fixed-seed mismatch.
+The last corner sweep ran `noise`, `step` and `headroom` at 35 points (the sign-off corners, every
+process corner at both supplies and both temperatures, the passives crossed with the transistors,
+and every passive corner at 1.62 V and 105 C) on the circuit of b5e965c: noise at most 178.8 uV and
+settling at most 0.0151 % everywhere, and headroom 97.8 mV at one point, which stands in
+`signoff/pending`. The runs are recorded in `doc/corners.rst` and `doc/mismatch.rst`; the mismatch
+run is of an earlier circuit and says so.
 
 ## Use
 
@@ -178,15 +187,15 @@ failed stands in `signoff/pending`.
   `offset` and `stress` run the circuit without it, with TRK held low through 50 ohm as the
   controller holds it (see the controller note). This is a choice of the bench, not a pending
   row.
-- CI takes 43 minutes of wall time on 8 cores, against the 30 minutes that the specification aims
-  at, and is bound by its 282 CPU-minutes: the model bench takes about 75 (its four transistor
-  pieces at reltol 1e-6), `tran` about 65 over five corners, `track`, `loop` and `startup` about
-  25 each, the 30 `offset` samples about 16 (estimates from single runs at tt timed outside CI).
-  `startup` (13.5 to 3.9 CPU-minutes at tt) and `track` (8.1 to 4.9) were made cheaper by bounding
-  their time step less tightly, with the same figures at tt. A second clean-clone run, of commit
-  fa3769a with the two signoff configurations side by side, took 46 minutes and 305 CPU-minutes and
-  wrote the same values; in it the model bench ran its decks one after another behind its
-  transistor pieces, which its default of six workers now avoids (not yet timed in a CI run).
+- CI took 53 minutes of wall time and 330 CPU-minutes on 8 cores in the run of b5e965c, against
+  the 30 minutes that the specification aims at, while a corner sweep and a `tran` run shared the
+  machine at lower priority; alone, the run of 75e2765 took 43 minutes and 282 CPU-minutes. It is
+  bound by CPU: the model bench takes about 75 CPU-minutes (its four transistor pieces at reltol
+  1e-6), `tran` about 65 over five corners, `track`, `loop` and `startup` about 25 each, the 30
+  `offset` samples about 16 (estimates from single runs at tt timed outside CI). The `vth` bench
+  now runs the whole circuit for three short records (about 1.3 minutes a corner), and `headroom`
+  and `long_track` add well under a minute a corner. On a machine with two cores the same work
+  would take over two hours.
 - The kit's standard-cell netlists give no junction areas; the netlist writer adds the estimate that
   the xschem symbols use. The controller's wiring is not extracted.
 - Four planted faults are caught in CI: the sampling p-wells tied to VSS (caught by `overstress`),
@@ -196,9 +205,6 @@ failed stands in `signoff/pending`.
   re-armed after a forced track (caught by the logic bench).
 - `model_agreement` is met at the fourth recorded attempt: the model reads 0.89 dB below the
   transistors at tt. The model's sweep against frequency and its attempts are in the model note.
-- The recorded `make corners` run finds the noise row missed at ff and fs, 1.62 V, 105 C (212.8 and
-  211.5 uV), outside the five sign-off corners. It stands in `signoff/pending`. That run predates
-  the controller and the resized VCMB replica.
 - Forced track (TEST_TRACK) and a clock stopped low may last at most 500 us, and a clock stopped
   high at most 10 ms: nothing recharges the boost capacitors then, and leakage drains the gate
   drive. The `long_track` bench judges each mode at its limit at 1.62 V, where the drive has the
