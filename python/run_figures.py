@@ -36,11 +36,12 @@ def log_figures(text, names, where):
     return found
 
 
-def collect(spec_folder, bench, names, corners):
-    """{(figure, corner): value} from run.log of each corner's run of a bench."""
+def collect(spec_folder, bench, names, corners, log="run.log"):
+    """{(figure, corner): value} from the log of each corner's run of a bench (post.log for the
+    figures of a post step)."""
     values = {}
     for corner in corners:
-        path = os.path.join(spec_folder, bench, corner, "run.log")
+        path = os.path.join(spec_folder, bench, corner, log)
         try:
             with open(path) as handle:
                 text = handle.read()
@@ -67,11 +68,12 @@ def main(argv=None):
     parser.add_argument("--figures", required=True, help="figure names, with commas between them")
     parser.add_argument("--corners", required=True, help="corner names, with commas between them")
     parser.add_argument("--note", required=True, help="the run that made the figures")
+    parser.add_argument("--log", default="run.log", help="run.log, or post.log for a post step's figures")
     args = parser.parse_args(argv)
     names = args.figures.split(",")
     corners = args.corners.split(",")
     try:
-        values = collect(args.spec_folder, args.bench, names, corners)
+        values = collect(args.spec_folder, args.bench, names, corners, args.log)
     except FigureError as error:
         print(f"run_figures: {error}", file=sys.stderr)
         return 1

@@ -58,3 +58,12 @@ def test_command_line_writes_a_table(tmp_path, capsys):
                      "tran,kick_mv,tt,62.6"]
     assert run_figures.main([str(tmp_path), "--bench", "tran", "--figures", "kick_ma",
                              "--corners", "tt", "--note", "a test"]) == 1
+
+
+def test_figures_of_a_post_step(tmp_path):
+    write_run(tmp_path, "tt", "kick_mv = 1\n")
+    (tmp_path / "tran" / "tt" / "post.log").write_text("pm_deg = 74.991\n")
+    values = run_figures.collect(str(tmp_path), "tran", ["pm_deg"], ["tt"], "post.log")
+    assert values == {("pm_deg", "tt"): pytest.approx(74.991)}
+    with pytest.raises(run_figures.FigureError, match="no pm_deg"):
+        run_figures.collect(str(tmp_path), "tran", ["pm_deg"], ["tt"])
