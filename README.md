@@ -123,7 +123,8 @@ The last corner sweep ran `noise`, `step` and `headroom` at 35 points (the sign-
 process corner at both supplies and both temperatures, the passives crossed with the transistors,
 and every passive corner at 1.62 V and 105 C) on the circuit of b5e965c: noise at most 178.8 uV and
 settling at most 0.0151 % everywhere, and headroom 97.8 mV at one point, which stands in
-`signoff/pending`. The runs are recorded in `doc/corners.rst` and `doc/mismatch.rst`; the mismatch
+`signoff/pending`. A second run at the same points met `loop` (63.5 deg worst, at fs with low
+passives, 1.62 V, 0 C), `amp`, `ota_cm` and `startup` everywhere. The runs are recorded in `doc/corners.rst` and `doc/mismatch.rst`; the mismatch
 run is of an earlier circuit and says so.
 
 ## Use
