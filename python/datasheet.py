@@ -1,11 +1,9 @@
 import argparse
 import csv
 import glob
-import math
 import os
 import re
 import sys
-import tomllib
 
 import run_figures
 import spec_rows

@@ -1,35 +1,27 @@
 import argparse
 import csv
-import math
 import os
-import re
 import sys
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+import spec_rows
+
 HEADER = ["bench", "figure", "corner", "value"]
 
 
-class FigureError(Exception):
-    pass
+FigureError = spec_rows.RowError
 
 
 def log_figures(text, names, where):
     """The named figures of one run log; each must appear exactly once and be a finite number."""
     found = {}
     for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
+        match = spec_rows.FIGURE_LINE.match(line)
         if not match or match.group(1) not in names:
             continue
         name, value = match.groups()
         if name in found:
             raise FigureError(f"{where}: {name} appears twice")
-        try:
-            number = float(value)
-        except ValueError:
-            raise FigureError(f"{where}: unreadable {name} = {value!r}") from None
-        if not math.isfinite(number):
-            raise FigureError(f"{where}: {name} = {value} is not finite")
-        found[name] = number
+        found[name] = spec_rows.parse_number(value, f"{where}: {name}")
     missing = [name for name in names if name not in found]
     if missing:
         raise FigureError(f"{where}: no " + ", ".join(missing))

@@ -1,6 +1,8 @@
 import math
+import re
 import tomllib
 
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SECTIONS = ("spec", "corner", "bench", "fault", "cell")
 
 

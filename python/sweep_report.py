@@ -4,11 +4,9 @@ import math
 import os
 import re
 import sys
-import tomllib
 
 import spec_rows
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SAMPLE_FOLDER = re.compile(r"^(\w+?)_sample_(\d+)$")
 
 
@@ -133,7 +131,7 @@ def read_figures(folder):
     for name in logs:
         with open(os.path.join(folder, name)) as handle:
             for line in handle:
-                match = FIGURE_LINE.match(line)
+                match = spec_rows.FIGURE_LINE.match(line)
                 if match:
                     figures[match.group(1)] = match.group(2)
     return figures
