@@ -81,13 +81,18 @@ signoff: netlist core flow
 	for config in $(CONFIGS); do cat build/signoff_$$(basename $$config .toml).log; done; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
-test: pytest signoff
+# The tests, the core and the flow are independent, so they run side by side before the sign-off.
+# xschem writes the netlists one at a time.
+test:
+	$(MAKE) netlist
+	$(MAKE) -j 3 --output-sync=target pytest core flow
+	$(MAKE) signoff
 
 # CORNER AND MISMATCH SWEEPS
 # Outside signoff/, so CI does not run them. make corners runs the sign-off corners and every point
 # of sweep/corners.toml: the rest of the supply and temperature box, the passives crossed with the
 # transistors, and every passive corner at 1.62 V and 105 C. BENCHES picks some of its benches.
-SWEEP_BENCHES := tran track step noise stress loop startup amp vth ota_cm long_track headroom
+SWEEP_BENCHES := tran track step noise stress loop startup vth ota_cm long_track headroom
 CORNER_LIST := tt ss_cold ss_hot ff_cold ff_hot \
   $(shell sed -n 's/^name = "\([a-z0-9_]*\)".*/\1/p' sweep/corners.toml | grep -v '^kea_hold')
 empty :=

@@ -1,11 +1,12 @@
-* Floating-node keepers for the small-signal benches (noise, amp)
+* Floating-node keepers for the small-signal benches (noise, loop)
 * A switched-capacitor circuit has no DC value on its boost capacitors and boosted gates, its
 * sampled islands or its CMFB node. A transient finds them, and noiseless keepers hold them for the
-* small-signal runs: rkeep is 1e15 ohm during the transient and 1 Gohm after it (1 Tohm on the
-* islands). Each kept node has a sense copy s_NAME, so that the control block can read them in a loop.
+* small-signal runs: rkeep is 1e15 ohm during the transient and lower after it, island_keep times
+* rkeep on the islands and cmc_keep times rkeep on CMC. Each kept node has a sense copy s_NAME, so
+* that the control block can read them in a loop.
 * Nodes inside the drawn core carry the extracted netlist's names (xswp_ct); a wrong name would make
 * a new, unconnected node without any error, so the benches check that the boosted gates read high.
-.param rkeep=1e15 vcsp=0 vcsn=0
+.param rkeep=1e15 island_keep=1e3 cmc_keep=1 vcsp=0 vcsn=0
 
 * BOOST CAPACITORS AND BOOSTED GATES
 rkctp xdut.xopen.xcore.xswp_ct kctp {rkeep} noisy=0
@@ -16,7 +17,7 @@ rkcfp xdut.xopen.xflip.xflp.ct kcfp {rkeep} noisy=0
 rkcfn xdut.xopen.xflip.xfln.ct kcfn {rkeep} noisy=0
 rkgfp xdut.xopen.xflip.xflp.g kgfp {rkeep} noisy=0
 rkgfn xdut.xopen.xflip.xfln.g kgfn {rkeep} noisy=0
-rkcmc xdut.xopen.cmc kcmc {rkeep} noisy=0
+rkcmc xdut.xopen.cmc kcmc {cmc_keep*rkeep} noisy=0
 vkctp kctp 0 0
 vkctn kctn 0 0
 vkgtp kgtp 0 0
@@ -39,8 +40,8 @@ es_cmc s_cmc 0 xdut.xopen.cmc 0 1
 * SAMPLED ISLANDS
 * An island's keeper follows its top plate less the sampled voltage (vcsp, vcsn), as the charged
 * capacitor does, so that the hold loop stays closed at DC.
-rkbp xdut.xopen.botp kbp {1e3*rkeep} noisy=0
-rkbn xdut.xopen.botn kbn {1e3*rkeep} noisy=0
+rkbp xdut.xopen.botp kbp {island_keep*rkeep} noisy=0
+rkbn xdut.xopen.botn kbn {island_keep*rkeep} noisy=0
 ekbp kbp 0 vol='v(xdut.xopen.topp)-vcsp'
 ekbn kbn 0 vol='v(xdut.xopen.topn)-vcsn'
 es_csp s_csp 0 vol='v(xdut.xopen.topp)-v(xdut.xopen.botp)'

@@ -33,13 +33,13 @@ at which the sign-off runs it.
      - High
      - VBP near 0.15 V from the bias block, pair n-well on its common source, and the early phase
        closes the bottom plates no later than the input switches turn on.
-     - ``amp``: ``tail_vsd_v`` and ``gain_db_mid`` at ss_cold; ``tran``: ``gain`` at ss_cold.
+     - ``loop``: ``tail_vsd_v`` and ``gain_db_mid`` at ss_cold; ``tran``: ``gain`` at ss_cold.
    * - O3
      - The block diagram closed the hold loop with positive feedback.
      - High
      - BOTP drives the amplifier's inverting input for OUTP.
-     - ``tran``: signed ``gain`` (function_tt, function); ``loop``: ``low_phase_deg``, near -90
-       degrees at 2 MHz for negative feedback and +90 for positive, and ``pm_deg``.
+     - ``tran``: signed ``gain`` (function_tt, function); ``loop``: ``low_phase_deg``, near 0
+       degrees at 100 Hz for negative feedback and 180 for positive, and ``pm_deg``.
    * - O4
      - Offset and noise budgets left out 1/beta, the amplifier's noise factor was optimistic, and
        a ``.noise`` integrated to Nyquist under-reads.
@@ -61,7 +61,7 @@ at which the sign-off runs it.
      - High
      - Two-stage amplifier, folded-cascode first stage and class-A common-source output stage,
        Miller compensated.
-     - ``amp``: ``gain_db_mid``, ``gain_db_peak``; ``tran``: ``sfdr_db`` at ss_cold.
+     - ``loop``: ``gain_db_mid``, ``gain_db_peak`` (``amp_gain``); ``tran``: ``sfdr_db`` at ss_cold.
    * - B3
      - The CPU time of the longest run was a guess.
      - Medium
@@ -176,7 +176,7 @@ at which the sign-off runs it.
        decks repeated the same keepers.
      - Low
      - One included harness holds the shared netlist part, and one keeper file serves ``noise`` and
-       ``amp``. The keepers of nodes inside the drawn core follow the extracted names, and both benches
+       ``loop``. The keepers of nodes inside the drawn core follow the extracted names, and both benches
        stop if a kept gate does not read boosted.
      - Every bench of ``signoff/kea_hold.toml``.
    * - R8

@@ -93,12 +93,12 @@ in the same run. None is typed in.
        Vgs read at the end of the fourth track phase, then four moves of the input 10 ns into
        that track phase
    * - ``gain0``
-     - ``benches/amp.sp``: the hold loop's gain at zero held output
+     - ``benches/loop.sp``: the hold loop's gain at 100 Hz with zero held output, over beta
    * - ``compression``
      - ``model/decks/hold_transfer.sp``: the whole circuit clocked with a DC input at nine levels
        from -0.6 to +0.6 V differential, the held output read 45 ns into the fourth hold. The
        cubic term k3 of held = g1 v (1 + k3 v^2) gives c = -k3 A0 beta. The amplifier's own
-       compression from ``benches/amp.sp`` (gain at 0 and +-0.6 V) is printed beside it.
+       compression from ``benches/loop.sp`` (gain at 0 and +-0.6 V) is printed beside it.
    * - ``beta``, ``noise_track``, ``noise_hold``
      - ``benches/noise.sp``
    * - ``f_unity``, ``slew``, ``settle_start``

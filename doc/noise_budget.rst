@@ -101,9 +101,9 @@ this was the bench's error, not the circuit's. The bench now keeps the gates and
 through 100 kohm (100 Mohm on the islands), and a noiseless servo on CMC holds the output common
 mode at VCM; both checks run in the operating point after the hold's ``.noise`` and fail the run
 (gate drift over 10 mV, common mode more than 20 mV from VCM), and the bench prints
-``flip_gate_drift_mv`` and ``hold_out_cm_v``. The ``amp`` bench shares the keepers and still holds
-them through 1 Gohm after its transient, so its operating point at 105 C may drift the same way;
-no run has checked how much that moves its gain figure. The same design then reads:
+``flip_gate_drift_mv`` and ``hold_out_cm_v``. The ``loop`` bench, which now also reads the
+amplifier's gain, keeps the same nodes through 100 kohm after its transient and runs the same two
+checks at each held level. The same design then reads:
 
 .. list-table::
    :header-rows: 1

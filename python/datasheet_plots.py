@@ -26,9 +26,6 @@ STEP_READ = 40e-9
 STEP_FINAL = 1e-6 - 5e-9
 STEP_SIZE = 0.6
 
-LOOP_START = 0.75e-6
-LOOP_SPAN = 0.5e-6
-LOOP_POINTS = 4096
 
 SFDR_LIMIT_DB = 66
 SETTLE_LIMIT_PCT = 0.05
@@ -153,34 +150,29 @@ def plot_step(folder, caption, path):
 # LOOP GAIN
 
 def loop_response(folder):
-    tones = np.array(loop_gain.TONES_MHZ) * 1e6
-    runs = {name: loop_gain.read_run(os.path.join(folder, f"loop_{name}.txt"), tones, LOOP_START,
-                                     LOOP_SPAN, LOOP_POINTS)
-            for name in ("dv", "di", "cv", "ci")}
+    frequency, runs = loop_gain.read_level(folder, "mid")
     responses = {}
     for mode, key in (("diff", "d"), ("cm", "c")):
-        voltage = loop_gain.combine(runs[key + "v"], mode)
-        current = loop_gain.combine(runs[key + "i"], mode)
-        loop = loop_gain.return_ratio(-voltage["va"] / voltage["vb"], -current["iab"] / current["ibnet"])
-        responses[mode] = (loop, *loop_gain.crossover(tones, loop))
-    return tones, responses
+        loop, _ = loop_gain.loop_response(runs[key + "v"], runs[key + "i"], mode)
+        responses[mode] = (loop, *loop_gain.crossover(frequency, loop))
+    return frequency, responses
 
 
 def plot_loop(folder, caption, path):
-    tones, responses = loop_response(folder)
-    for mode, name in (("diff", "pm_deg"), ("cm", "cm_pm_deg")):
+    frequency, responses = loop_response(folder)
+    for mode, name in (("diff", "pm_deg_mid"), ("cm", "cm_pm_deg_mid")):
         logged = logged_figure(folder, name)
         if logged is None or abs(logged - responses[mode][2]) > 0.01:
             raise PlotError(f"{mode} phase margin of the plotted runs is {responses[mode][2]:.3f} deg, "
                             f"the bench printed {logged}")
-    fig, (magnitude, phase) = figure("Hold-loop gain at tt", caption, rows=2)
+    fig, (magnitude, phase) = figure("Hold-loop gain at tt, outputs held at VCM", caption, rows=2)
     for mode, label, color in (("diff", "differential", "tab:blue"), ("cm", "common mode", "tab:green")):
         loop, unity, margin = responses[mode]
         text = f"{label}: {unity / 1e6:.0f} MHz, {margin:.0f} deg"
-        magnitude.semilogx(tones / 1e6, 20 * np.log10(np.abs(loop)), "o-", color=color,
-                           markersize=3, linewidth=1, label=text)
-        phase.semilogx(tones / 1e6, np.degrees(np.unwrap(np.angle(loop))), "o-", color=color,
-                       markersize=3, linewidth=1)
+        magnitude.semilogx(frequency / 1e6, 20 * np.log10(np.abs(loop)), "-", color=color,
+                           linewidth=1, label=text)
+        phase.semilogx(frequency / 1e6, np.degrees(np.unwrap(np.angle(loop))), "-", color=color,
+                       linewidth=1)
     magnitude.axhline(0, color="0.5", linewidth=0.8)
     phase.axhline(-180, color="0.5", linewidth=0.8)
     magnitude.set_ylabel("Gain (dB)")
@@ -247,8 +239,8 @@ def main(argv=None):
         return 1
     print(f"sfdr_db = {sfdr:.4f}")
     print(f"settle_error_pct = {settle:.4g}")
-    print(f"pm_deg = {margins['diff']:.4g}")
-    print(f"cm_pm_deg = {margins['cm']:.4g}")
+    print(f"pm_deg_mid = {margins['diff']:.4g}")
+    print(f"cm_pm_deg_mid = {margins['cm']:.4g}")
     return 0
 
 

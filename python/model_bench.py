@@ -22,7 +22,7 @@ DECKS = {
     "switch_drive": "model/decks/switch_drive.sp",
     "settle": "model/decks/settle.sp",
     "noise": "benches/noise.sp",
-    "amp": "benches/amp.sp",
+    "loop": "benches/loop.sp",
     "offset": "benches/offset.sp",
 }
 
@@ -156,8 +156,8 @@ def parameters(folder, logs, env):
     time, (difference, clock, phase2) = fft.read_wrdata(os.path.join(folder, "settle.txt"), 3)
     settle = params.settling(time, difference, clock, phase2)
 
-    amp = params.read_figures(logs["amp"], ("gain_db_mid", "gain_db_up", "gain_db_down",
-                                            "held_level_v"), "amp log")
+    amp = params.read_figures(logs["loop"], ("gain_db_mid", "gain_db_up", "gain_db_down",
+                                            "held_level_v"), "loop log")
     amp["level"] = amp["held_level_v"]
     noise = params.read_figures(logs["noise"], ("beta", "vn_track_uv", "vn_hold_uv"), "noise log")
     offset = params.read_figures(logs["offset"], ("offset_mv",), "offset log")["offset_mv"]

@@ -10,7 +10,7 @@ point was a track one and ``.noise`` reported 63 mV.
 either state at DC. At DC the boost capacitor is open, and the leakage of the pfet that recharges it
 pulls its top plate down to VDD.
 
-**Fix.** The ``noise`` and ``amp`` benches first run the clocked circuit into the phase they analyse
+**Fix.** The ``noise`` and ``amp`` benches (``amp`` is now part of ``loop``) first run the clocked circuit into the phase they analyse
 and read the floating nodes. Noiseless keepers then hold them for the small-signal run: 1 Gohm on the
 boost capacitors and boosted gates, and on each island 1 Tohm to a source that follows its top plate
 less the sampled voltage, so that the hold loop stays closed at DC. A noiseless 10 kohm holds the TRK
