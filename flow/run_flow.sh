@@ -26,6 +26,8 @@ mkdir -p "$out"
 
 # FLOW
 export KEA_HOLD_ROOT=$root
+# The flow's makefile runs serially. A caller's parallel make would hand it a job server.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 /usr/bin/time -o "$out/flow_time.txt" -f '%e %U %S' \
   make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$orfs" finish \
   > "$out/flow.log" 2>&1 || { tail -n 40 "$out/flow.log" >&2; echo "run_flow.sh: the flow failed, see $out/flow.log" >&2; exit 1; }
