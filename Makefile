@@ -34,6 +34,16 @@ core-plot: doc/kea_hold_core.png
 doc/kea_hold_core.png: build/layout/kea_hold_core.gds layout/plot_core.py
 	$(PYTHON_EXE) layout/plot_core.py $< $@
 
+# JOINED EXTRACTION
+# Magic's flat extraction of a drawn block with its parallel fingers joined into one device each,
+# for the whole-circuit benches, which pay for every device at every time step.
+build/joined/%.spice: build/layout/%.gds layout/extract_flat.tcl python/merge_fingers.py
+	@rm -rf build/joined/$* && mkdir -p build/joined/$*
+	CELL=$* GDS=$(abspath $<) OUT=$(abspath build/joined/$*) magic -dnull -noconsole \
+	  -rcfile $(MAGICRC) $(abspath layout/extract_flat.tcl) </dev/null > build/joined/$*/magic.log 2>&1
+	@test -s build/joined/$*/$*.flat.spice || { tail -n 20 build/joined/$*/magic.log; echo "magic wrote no flat netlist of $*"; exit 1; }
+	python3 python/merge_fingers.py build/joined/$*/$*.flat.spice $@
+
 # CONTROLLER
 # The stock OpenROAD flow of kea_hold_ctrl writes its netlist of kit cells for the whole-circuit
 # benches. The logic benches run in Icarus and Verilator.
