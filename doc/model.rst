@@ -140,9 +140,10 @@ The Python that turns the logs into parameters is ``python/model_params.py`` wit
 Comparison with the transistors
 -------------------------------
 
-The bench runs the ``tran`` deck at full and at half scale, each in two pieces of 64 periods that
-run side by side (the second piece starts with the input turned by 180 degrees, where the first
-piece ends). It runs them at reltol 1e-6 with vntol 1e-9, the setting at which the tt figure
+The bench runs the ``tran`` deck at full and at half scale, each in four pieces of 32 periods that
+run side by side (each piece starts with the input turned to where the one before it ends, 270
+degrees further at 4.921875 MHz). Until the CI time was cut, the pieces were two of 64 periods,
+and the figures below from earlier runs are of two pieces. It runs them at reltol 1e-6 with vntol 1e-9, the setting at which the tt figure
 converges (114.61 dB against 114.79 dB at 1e-7, see the note on what limits the held SFDR), and
 without the controller, whose TRK it holds low as the controller does after reset, because the
 controller's 548 transistors make each time step about five times as costly. The ``tran`` bench

@@ -27,25 +27,36 @@ DECKS = {
 }
 
 # TRANSISTORS
-# The tran record in two pieces of 64 periods each, run side by side, at full and at half scale.
-# The second piece starts 6.4 us in, where the input has turned by 31.5 periods. reltol 1e-6 is
-# the setting at which the tt figure converges (see the note on the transistors' SFDR). The
-# tran deck leaves the controller out.
-PIECES = 2
-PIECE_PHASE = 180.0
+# The tran record in four pieces of 32 periods each, run side by side, at full and at half scale.
+# Piece k starts where the unsplit record's input has turned by 32 k periods of the sample clock.
+# reltol 1e-6 is the setting at which the tt figure converges (see the note on the transistors'
+# SFDR). The tran deck leaves the controller out.
+PIECES = 4
+POINTS = 128
+SAMPLE_RATE = 10e6
+DEFAULT_FIN = 4.921875e6
 SCALES = {"full": 0.3, "half": 0.15}
 TRAN_EDITS = {
     ".options reltol=1e-5": ".options reltol=1e-6 vntol=1e-9",
 }
 
 
+def piece_phase(piece, fin):
+    """Input phase in degrees at the first sample of a piece."""
+    cycles = fin * POINTS / SAMPLE_RATE
+    if abs(cycles - round(cycles)) > 1e-6:
+        raise BenchError(f"{fin} Hz is not on a bin of the {POINTS}-sample record")
+    return (piece * (POINTS // PIECES) * round(cycles) * 360.0 / POINTS) % 360.0
+
+
 def transistor_runs(scales=SCALES, fin=None, suffix=""):
-    """The tran pieces of each scale. Every odd bin turns by a half period in 64 samples."""
+    """The tran pieces of each scale."""
     runs = {}
     for scale, amplitude in scales.items():
         for piece in range(PIECES):
             name = f"tran_{scale}_{piece}{suffix}"
-            overrides = {"amp": amplitude, "cycles": 128 // PIECES, "phase": piece * PIECE_PHASE}
+            overrides = {"amp": amplitude, "cycles": POINTS // PIECES,
+                         "phase": piece_phase(piece, DEFAULT_FIN if fin is None else fin)}
             if fin is not None:
                 overrides["fin"] = fin
             edits = dict(TRAN_EDITS)
@@ -56,7 +67,7 @@ def transistor_runs(scales=SCALES, fin=None, suffix=""):
 
 def joined_record(folder, scale, suffix=""):
     parts = [hold_figures.held_record(os.path.join(folder, f"tran_{scale}_{piece}{suffix}.txt"), 4,
-                                      128 // PIECES, 45e-9)[1] for piece in range(PIECES)]
+                                      POINTS // PIECES, 45e-9)[1] for piece in range(PIECES)]
     return np.concatenate(parts)
 
 
@@ -306,11 +317,11 @@ def sweep(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="model parameters from block simulations, "
                                      "the model in Icarus and Verilator, and the transistors")
-    parser.add_argument("--fin", type=float, default=4.921875e6)
+    parser.add_argument("--fin", type=float, default=DEFAULT_FIN)
     parser.add_argument("--amplitude", type=float, default=0.3)
     parser.add_argument("--seed", type=int, default=1)
     # four tran pieces, and hold_transfer beside switch_drive, so that the decks end before the pieces
-    parser.add_argument("--jobs", type=int, default=6)
+    parser.add_argument("--jobs", type=int, default=12)
     commands = parser.add_subparsers(dest="command")
     swept = commands.add_parser("sweep", help="model SFDR over the odd bins of the record")
     swept.add_argument("--bench", required=True, help="run folder of the model bench")

@@ -17,13 +17,27 @@ def test_bench_figure_missing_or_garbled_fails(text):
         model_bench.bench_figure(text, "transistor_sfdr_db", "log")
 
 
-def test_pieces_turn_by_half_a_period_for_any_odd_bin():
+def test_pieces_start_where_the_unsplit_record_has_turned():
     runs = model_bench.transistor_runs({"full": 0.3}, 15 * 10e6 / 128, "_15")
-    assert sorted(runs) == ["tran_full_0_15", "tran_full_1_15"]
+    assert sorted(runs) == [f"tran_full_{piece}_15" for piece in range(4)]
+    # 32 samples of bin 15 turn the input by 15/4 periods, so each piece starts 270 degrees on
+    assert [runs[f"tran_full_{piece}_15"][1]["phase"] for piece in range(4)] == [0, 270, 180, 90]
     overrides = runs["tran_full_1_15"][1]
-    assert overrides["phase"] == 180 and overrides["cycles"] == 64
+    assert overrides["cycles"] == 32
     assert overrides["fin"] == pytest.approx(1.171875e6)
     assert runs["tran_full_1_15"][2]["wrdata tran.txt"] == "wrdata tran_full_1_15.txt"
+
+    # bin 61 turns by 61/4 periods, a quarter period the other way
+    runs = model_bench.transistor_runs({"full": 0.3}, 61 * 10e6 / 128)
+    assert [runs[f"tran_full_{piece}"][1]["phase"] for piece in range(4)] == [0, 90, 180, 270]
+    runs = model_bench.transistor_runs({"full": 0.3})
+    assert [runs[f"tran_full_{piece}"][1]["phase"] for piece in range(4)] == [0, 270, 180, 90]
+    assert "fin" not in runs["tran_full_0"][1]
+
+
+def test_a_frequency_off_the_record_bins_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.transistor_runs({"full": 0.3}, 4.9e6)
 
 
 def test_set_params_replaces_only_param_lines():
