@@ -20,7 +20,7 @@ PYTHON_EXE ?= python3
 .PHONY: core core-plot
 core: build/layout/kea_hold_core.gds build/netlist/kea_hold_core.spice
 
-build/layout/kea_hold_core.gds: layout/kea_hold_core.tcl
+build/layout/kea_hold_core.gds: layout/kea_hold_core.tcl layout/bootsw.tcl
 	@mkdir -p $(dir $@)
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
@@ -32,6 +32,24 @@ build/netlist/kea_hold_core.spice: spice/kea_hold_core.spice build/netlist/boots
 core-plot: doc/kea_hold_core.png
 
 doc/kea_hold_core.png: build/layout/kea_hold_core.gds layout/plot_core.py
+	$(PYTHON_EXE) layout/plot_core.py $< $@
+
+# DRAWN FLIP SWITCHES
+.PHONY: flipsw flipsw-plot
+flipsw: build/layout/flipsw.gds build/netlist/flipsw.spice
+
+build/layout/flipsw.gds: layout/flipsw.tcl layout/bootsw.tcl
+	@mkdir -p $(dir $@)flipsw
+	cd $(dir $@)flipsw && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null
+	@test -s $(dir $@)flipsw/flipsw.gds || { echo "magic wrote no flipsw.gds"; exit 1; }
+	cp $(dir $@)flipsw/flipsw.gds $@
+
+build/netlist/flipsw.spice: spice/flipsw.spice build/netlist/bootsw.spice build/netlist/shortsw.spice
+	cat $^ > $@
+
+flipsw-plot: doc/flipsw.png
+
+doc/flipsw.png: build/layout/flipsw.gds layout/plot_core.py
 	$(PYTHON_EXE) layout/plot_core.py $< $@
 
 # CONTROLLER
@@ -63,7 +81,7 @@ endif
 endif
 
 .PHONY: typ test pytest signoff
-typ: netlist core flow
+typ: netlist core flipsw flow
 	$(if $(FIN),@echo "FIN=$(FIN) snaps to the odd bin at $(FIN_SNAPPED) Hz")
 	signoff sim signoff/kea_hold.toml tran --corner tt $(if $(FIN),--at fin=$(FIN_SNAPPED))
 
@@ -71,8 +89,8 @@ pytest:
 	python3 -m pytest -q python/tests
 
 # pending rows are printed whatever the verdict
-# The configurations run side by side, each into its own log, printed whole once both have ended.
-signoff: netlist core flow
+# The configurations run side by side, each into its own log, printed whole once all have ended.
+signoff: netlist core flipsw flow
 	@mkdir -p build; status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config > build/signoff_$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
@@ -81,11 +99,12 @@ signoff: netlist core flow
 	for config in $(CONFIGS); do cat build/signoff_$$(basename $$config .toml).log; done; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
-# The tests, the core and the flow are independent, so they run side by side before the sign-off.
+# The tests, the core, the flip switches and the flow are independent, so they run side by side
+# before the sign-off.
 # xschem writes the netlists one at a time.
 test:
 	$(MAKE) netlist
-	$(MAKE) -j 3 --output-sync=target pytest core flow
+	$(MAKE) -j 3 --output-sync=target pytest core flipsw flow
 	$(MAKE) signoff
 
 # CORNER AND MISMATCH SWEEPS
@@ -117,7 +136,7 @@ COMMIT = $(shell git describe --always --dirty)
 NOTE ?=
 
 .PHONY: corners mc
-corners: netlist core flow
+corners: netlist core flipsw flow
 	@mkdir -p build; start=$$(date +%s); \
 	signoff sim sweep/corners.toml $(BENCHES) --corner $(CORNERS) -j $(JOBS) --out build/corners \
 	  > build/corners.log 2>&1; \
@@ -125,7 +144,7 @@ corners: netlist core flow
 	  --corners $(CORNERS) --benches "$(BENCHES)" --command "make corners BENCHES=\"$(BENCHES)\"" --commit $(COMMIT) --note "$(NOTE)" \
 	  --seconds $$(( $$(date +%s) - start )) > build/corners.rst && mv build/corners.rst doc/corners.rst
 
-mc: netlist core flow
+mc: netlist core flipsw flow
 	@mkdir -p build; start=$$(date +%s); \
 	signoff sim sweep/mismatch.toml tran step offset --corner tt -j $(JOBS) --out build/mismatch \
 	  > build/mismatch.log 2>&1; \
@@ -141,7 +160,7 @@ mc: netlist core flow
 MODEL_BENCH := build/model/bench/spec/model/tt
 
 .PHONY: model
-model: netlist core flow
+model: netlist core flipsw flow
 	@mkdir -p build/model
 	@signoff sim signoff/kea_hold.toml model --corner tt --out build/model/bench > build/model/bench.log 2>&1 || \
 	  echo "signoff sim of the model bench reported a failed run or a missed row"
@@ -157,7 +176,7 @@ model: netlist core flow
 DATASHEET_SIM := signoff sim signoff/kea_hold.toml tran step loop --corner tt
 
 .PHONY: datasheet
-datasheet: netlist core flow
+datasheet: netlist core flipsw flow
 	@mkdir -p build
 	@$(DATASHEET_SIM) -j 3 --out build/datasheet > build/datasheet.log 2>&1 || \
 	  { tail -n 12 build/datasheet.log; echo "signoff sim reported a failed run or a missed row"; }
