@@ -28,7 +28,7 @@ vrs rs 0 {vcm}
 vrg rg rs 1
 vrd rd rs 0.02
 
-.save v(inp) v(outp) v(outn) v(xdut.xopen.xcore.xswp_g) v(xdut.xopen.xflip.xflp.g) v(xdut.xopen.vcmb) i(vrd)
+.save v(inp) v(outp) v(outn) v(xdut.xopen.xcore.xswp_g) v(xdut.xopen.xflip.xflp_g) v(xdut.xopen.vcmb) i(vrd)
 .tran 0.1n {300n+ttrack+mode*(thold-ttrack)} 0 {(ttrack+mode*(thold-ttrack))/200}
 
 .control
@@ -52,7 +52,7 @@ set drive_end = $&track_drive_v
 alterparam mode=1
 reset
 run
-let flip = v(xdut.xopen.xflip.xflp.g)-v(outp)
+let flip = v(xdut.xopen.xflip.xflp_g)-v(outp)
 let held = v(outp)-v(outn)
 * the hold that the clock stops in begins at 150 ns
 meas tran hold_flip_drive_start_v find flip at=190n

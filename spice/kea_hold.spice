@@ -23,12 +23,12 @@ xcore VDD VSS INP INN topp topn botp botn vbp pwp pwn pwbp pwbn pwdp pwdn
 
 * HOLD AMPLIFIER
 * BOTP drives the inverting input for OUTP, so the hold loop is negative.
-xflip VDD VSS topp topn OUTP OUTN ph1 ph1b ph2 ph2b flipsw
+xflip VDD VSS topp topn OUTP OUTN ph1 ph1b ph2 ph2b fpwp fpwn fpwbp fpwbn fpwdp fpwdn flipsw
 xota VDD VSS botn botp AMPP AMPN cmc pbias pcas nbias ncas ph1 xa xb xa xb ota
 xcmfb VDD VSS OUTP OUTN VCM vcmb cmc ph1 ph1b ph2 ph2b cmfb
 
 * ESTIMATED WIRE LOADS
-* The drawn core carries its own plates and wiring. What is left is the route between blocks and
+* The drawn core and flip switches carry their own wiring. What is left is the route between blocks and
 * the wiring inside the amplifier and the CMFB, which are not drawn yet. The amplifier's estimate
 * comes from a floorplan sketch (see the noise budget note): the four 6 pF MIM capacitors (55 um squares)
 * in a 2 x 2 block beside the output stage, the first stage in a column between that block and the
@@ -82,7 +82,9 @@ cwph2b ph2b VSS 15f
 cwphpw phpw VSS 5f
 cwvbp vbp VSS 5f
 
-* CORE P-WELL DIODES TO THE DEEP N-WELL
-* Magic extracts no pw2dn device, so the diodes of the drawn core sit here.
+* P-WELL DIODES TO THE DEEP N-WELL
+* Magic extracts no pw2dn device, so the diodes of the drawn core and flip switches sit here. The
+* flip switches' p-wells are drawn as the input switches' are.
 xwells pwp pwn pwbp pwbn pwdp pwdn VDD bootsw_wells
+xflipwells fpwp fpwn fpwbp fpwbn fpwdp fpwdn VDD bootsw_wells
 .ends kea_hold_open

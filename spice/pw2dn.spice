@@ -15,8 +15,9 @@ dj a c junction area={area} pj={perim}
 + eg=1.17 xti=3.0 tref=30 gap1=0.000473 gap2=1110
 .ends pw2dn
 
-* Well diodes of a pair of bootstrapped switches, sized from the drawn core's p-wells: area (um2) and
-* perimeter (um) of PW, PWB and PWD of each half, as the layout script prints them.
+* Well diodes of a pair of bootstrapped switches, sized from the drawn p-wells: area (um2) and
+* perimeter (um) of PW, PWB and PWD of each half, as the layout scripts print them. The core and the
+* flip switches draw the same wells.
 .subckt bootsw_wells PWP PWN PWBP PWBN PWDP PWDN DNW
 xdpwp PWP DNW pw2dn area=44.30 perim=26.96
 xdpwn PWN DNW pw2dn area=44.30 perim=26.96
