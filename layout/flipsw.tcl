@@ -9,7 +9,7 @@ set short_n {nfet_lvt 8 0.15}   ;# M1 and M2, 4 um each
 set short_p {pfet_lvt 4 0.35}   ;# M3 and M4, 2 um each
 
 # FLOORPLAN (um)
-set centre_half 2.0        ;# n-well strip on the axis, clear of the short's lanes
+set centre_half 2.0        ;# half the n-well strip on the axis, keeps risers off the short's lanes
 set gate_lane 0.6          ;# lanes of the short, either side of the axis
 set out_lane 1.1
 set vss_lane 1.6
@@ -86,7 +86,8 @@ proc ring_to_lanes {net x y} {
     }
 }
 
-# pfet in its own n-well, tied to VDD
+# pfet in its own n-well, tied to VDD. The n-well reaches 2.92 um from the pfet's centre, so it
+# starts on the capacitors' base line.
 set pfet_y [expr {$cap_base + 2.92}]
 lassign [centre_device $short_p $pfet_y] strips gate_y ring_y
 strips_to_lanes $strips $pfet_y
@@ -94,7 +95,8 @@ via1_at 0 [expr {$pfet_y + $gate_y - 0.1}]
 lane PH1B PH1B 0 [expr {$pfet_y + $gate_y - 0.1}]
 ring_to_lanes VDD $vdd_lane [expr {$pfet_y + $ring_y}]
 
-# nfet, its guard ring tied to VSS
+# nfet, its guard ring tied to VSS. PH1 splits just above the pfet's n-well, and the nfet's gate
+# via sits 0.4 um above the split.
 set split_y [expr {$pfet_y + 3.2}]
 set nfet_y [expr {$split_y + 4.9}]
 lassign [centre_device $short_n $nfet_y] strips gate_y ring_y
