@@ -143,7 +143,8 @@ these on its two instances, the internal nodes by hierarchical names (``xflp.g``
 ``listing expand`` shows each load on the node of the transistors it belongs to
 (``c.xdut.cwgp xdut.xflp.g 0 32f`` beside ``m.xdut.xflp.xm1 ... op xdut.xflp.g ...``), and the noise
 bench's kept boosted gate of the flip switch falls from 2.626 V to 2.525 V at tt with them, as the
-boost divides over the added load.
+boost divides over the added load. The flip switches are now drawn and simulated from their
+extraction, which replaces these loads (see the note on the flip switch layout).
 
 Finding P5: the amplifier and the CMFB are estimated from a floorplan sketch: the four 6 pF MIM
 capacitors (55 um squares) in a 2 x 2 block beside the output stage, the first stage in a column
