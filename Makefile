@@ -34,6 +34,22 @@ core-plot: doc/kea_hold_core.png
 doc/kea_hold_core.png: build/layout/kea_hold_core.gds layout/plot_core.py
 	$(PYTHON_EXE) layout/plot_core.py $< $@
 
+# DRAWN HOLD AMPLIFIER
+# The script runs in a folder of its own, because it clears the .mag and .gds files where it runs.
+.PHONY: ota ota-plot
+ota: build/layout/ota.gds build/netlist/ota.spice
+
+build/layout/ota.gds: layout/ota.tcl
+	@mkdir -p build/layout/ota
+	cd build/layout/ota && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null
+	@test -s build/layout/ota/ota.gds || { echo "magic wrote no ota.gds"; exit 1; }
+	cp build/layout/ota/ota.gds $@
+
+ota-plot: doc/ota.png
+
+doc/ota.png: build/layout/ota.gds layout/plot_core.py
+	$(PYTHON_EXE) layout/plot_core.py $< $@
+
 # CONTROLLER
 # The stock OpenROAD flow of kea_hold_ctrl writes its netlist of kit cells for the whole-circuit
 # benches. The logic benches run in Icarus and Verilator.
@@ -63,7 +79,7 @@ endif
 endif
 
 .PHONY: typ test pytest signoff
-typ: netlist core flow
+typ: netlist core ota flow
 	$(if $(FIN),@echo "FIN=$(FIN) snaps to the odd bin at $(FIN_SNAPPED) Hz")
 	signoff sim signoff/kea_hold.toml tran --corner tt $(if $(FIN),--at fin=$(FIN_SNAPPED))
 
@@ -72,7 +88,7 @@ pytest:
 
 # pending rows are printed whatever the verdict
 # The configurations run side by side, each into its own log, printed whole once both have ended.
-signoff: netlist core flow
+signoff: netlist core ota flow
 	@mkdir -p build; status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config > build/signoff_$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
@@ -81,11 +97,11 @@ signoff: netlist core flow
 	for config in $(CONFIGS); do cat build/signoff_$$(basename $$config .toml).log; done; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
-# The tests, the core and the flow are independent, so they run side by side before the sign-off.
+# The tests, the drawn cells and the flow are independent, so they run side by side before the sign-off.
 # xschem writes the netlists one at a time.
 test:
 	$(MAKE) netlist
-	$(MAKE) -j 3 --output-sync=target pytest core flow
+	$(MAKE) -j 3 --output-sync=target pytest core ota flow
 	$(MAKE) signoff
 
 # CORNER AND MISMATCH SWEEPS
@@ -117,7 +133,7 @@ COMMIT = $(shell git describe --always --dirty)
 NOTE ?=
 
 .PHONY: corners mc
-corners: netlist core flow
+corners: netlist core ota flow
 	@mkdir -p build; start=$$(date +%s); \
 	signoff sim sweep/corners.toml $(BENCHES) --corner $(CORNERS) -j $(JOBS) --out build/corners \
 	  > build/corners.log 2>&1; \
@@ -125,7 +141,7 @@ corners: netlist core flow
 	  --corners $(CORNERS) --benches "$(BENCHES)" --command "make corners BENCHES=\"$(BENCHES)\"" --commit $(COMMIT) --note "$(NOTE)" \
 	  --seconds $$(( $$(date +%s) - start )) > build/corners.rst && mv build/corners.rst doc/corners.rst
 
-mc: netlist core flow
+mc: netlist core ota flow
 	@mkdir -p build; start=$$(date +%s); \
 	signoff sim sweep/mismatch.toml tran step offset --corner tt -j $(JOBS) --out build/mismatch \
 	  > build/mismatch.log 2>&1; \
@@ -141,7 +157,7 @@ mc: netlist core flow
 MODEL_BENCH := build/model/bench/spec/model/tt
 
 .PHONY: model
-model: netlist core flow
+model: netlist core ota flow
 	@mkdir -p build/model
 	@signoff sim signoff/kea_hold.toml model --corner tt --out build/model/bench > build/model/bench.log 2>&1 || \
 	  echo "signoff sim of the model bench reported a failed run or a missed row"
@@ -157,7 +173,7 @@ model: netlist core flow
 DATASHEET_SIM := signoff sim signoff/kea_hold.toml tran step loop --corner tt
 
 .PHONY: datasheet
-datasheet: netlist core flow
+datasheet: netlist core ota flow
 	@mkdir -p build
 	@$(DATASHEET_SIM) -j 3 --out build/datasheet > build/datasheet.log 2>&1 || \
 	  { tail -n 12 build/datasheet.log; echo "signoff sim reported a failed run or a missed row"; }

@@ -20,7 +20,7 @@ LAYERS = [
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="PNG of the drawn core")
+    parser = argparse.ArgumentParser(description="PNG of a drawn cell")
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--width", type=int, default=900)
