@@ -65,6 +65,8 @@ def role(path, kind, terminals, blocks, switch_gates):
     if not any(path.startswith(block + ".") for block in blocks):
         return "outside the judged blocks"
     gate = terminals["g"]
+    if gate == terminals["d"] == terminals["s"]:
+        return "dummy"
     if gate.rsplit(".", 1)[-1] in switch_gates:
         return "switch"
     if gate == terminals["d"]:
@@ -79,7 +81,7 @@ def judge(devices, show, blocks=BLOCKS, switch_gates=SWITCH_GATES):
     for path, kind, model, terminals in devices:
         reason = role(path, kind, terminals, blocks, switch_gates)
         if reason is not None:
-            if reason in ("switch", "diode"):
+            if reason in ("switch", "diode", "dummy"):
                 excluded.append((path, reason))
             continue
         name = f"m.{path}.m{model}"
@@ -120,6 +122,9 @@ def main(argv=None):
               f"margin {margin * 1e3:.1f} mV")
     for path, reason in excluded:
         print(f"left out {path}: {reason}")
+    for block in blocks:
+        count = sum(path.startswith(block + ".") for _, path, _, _ in judged)
+        print(f"judged in {block}: {count}")
     margin, path, _, _ = judged[0]
     print(f"worst device: {path}")
     print(f"margin_mv = {margin * 1e3:.4g}")
