@@ -69,7 +69,8 @@ def role(path, kind, terminals, blocks, switch_gates):
         return "dummy"
     if gate.rsplit(".", 1)[-1] in switch_gates:
         return "switch"
-    if gate == terminals["d"]:
+    # the extraction names either end of the channel as the drain
+    if gate in (terminals["d"], terminals["s"]):
         return "diode"
     return None
 
@@ -91,8 +92,9 @@ def judge(devices, show, blocks=BLOCKS, switch_gates=SWITCH_GATES):
         missing = [key for key in PARAMETERS if key not in parameters]
         if missing:
             raise HeadroomError(f"{path}: the show listing has no {', '.join(missing)}")
-        # show gives both in the device's own polarity, so a pfet's vds is its Vsd
-        margin = parameters["vds"] - parameters["vdsat"]
+        # show gives both in the device's own polarity, so a pfet's vds is its Vsd. An extracted
+        # finger may have its drain and source the other way round, and then reads a negative vds.
+        margin = abs(parameters["vds"]) - parameters["vdsat"]
         judged.append((margin, path, parameters["vds"], parameters["vdsat"]))
     for block in blocks:
         if not any(path.startswith(block + ".") for path, _, _, _ in devices):

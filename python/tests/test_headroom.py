@@ -154,18 +154,21 @@ X4 tail tail tail tail sky130_fd_pr__pfet_01v8 ad=1 pd=4 as=1 ps=4 w=5 l=0.5
 X5 OUTP nb VSS VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=2.5 l=2
 X6 VSS nb OUTP VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=2.5 l=2
 X7 OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+X8 VSS nb nb VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=1 l=2
 Cw0 OUTP tail 1.2e-15
 """).replace(".subckt ota vdd vss inp outp bias ph1", ".subckt ota VDD VSS INP OUTP BIAS PH1")
 
-# margins in mV: x0 300, x1 250, x2 -150, x5 120, x6 90, bias xm2 80
+# margins in mV: x0 300, x1 250, x2 -150, x5 120, x6 90, bias xm2 80. X1 and X6 have drain and
+# source the other way round, so their vds reads negative.
 EXTRACTED_VALUES = {
     "xdut.xopen.xota.x0.msky130_fd_pr__pfet_01v8": (0.5, 0.2),
-    "xdut.xopen.xota.x1.msky130_fd_pr__pfet_01v8": (0.45, 0.2),
+    "xdut.xopen.xota.x1.msky130_fd_pr__pfet_01v8": (-0.45, 0.2),
     "xdut.xopen.xota.x2.msky130_fd_pr__pfet_01v8": (0.05, 0.2),
     "xdut.xopen.xota.x3.msky130_fd_pr__nfet_01v8_lvt": (0.001, 0.4),
     "xdut.xopen.xota.x4.msky130_fd_pr__pfet_01v8": (0.0, 0.2),
     "xdut.xopen.xota.x5.msky130_fd_pr__nfet_01v8": (0.42, 0.3),
-    "xdut.xopen.xota.x6.msky130_fd_pr__nfet_01v8": (0.39, 0.3),
+    "xdut.xopen.xota.x6.msky130_fd_pr__nfet_01v8": (-0.39, 0.3),
+    "xdut.xopen.xota.x8.msky130_fd_pr__nfet_01v8": (-0.7, 0.3),
     "xdut.xopen.xbias.xm1.msky130_fd_pr__nfet_01v8": (0.7, 0.2),
     "xdut.xopen.xbias.xm2.msky130_fd_pr__nfet_01v8": (0.38, 0.3),
     "xdut.xopen.xcmfb.xm1.msky130_fd_pr__nfet_01v8_lvt": (-0.002, 0.05),
@@ -180,7 +183,8 @@ def test_extracted_fingers_are_each_judged_and_dummies_left_out():
                        "xdut.xopen.xota.x2": -150.0, "xdut.xopen.xota.x5": 120.0,
                        "xdut.xopen.xota.x6": 90.0, "xdut.xopen.xbias.xm2": 80.0}
     assert dict(excluded) == {"xdut.xopen.xota.x3": "switch", "xdut.xopen.xota.x4": "dummy",
-                              "xdut.xopen.xcmfb.xm1": "switch", "xdut.xopen.xbias.xm1": "diode"}
+                              "xdut.xopen.xota.x8": "diode", "xdut.xopen.xcmfb.xm1": "switch",
+                              "xdut.xopen.xbias.xm1": "diode"}
 
 
 def test_worst_finger_is_found_in_both_orders():
@@ -192,6 +196,7 @@ def test_worst_finger_is_found_in_both_orders():
         assert worst[1] == "xdut.xopen.xota.x6"
         assert worst[0] == pytest.approx(0.09)
     values["xdut.xopen.xota.x5.msky130_fd_pr__nfet_01v8"] = (0.36, 0.3)
+    values["xdut.xopen.xota.x6.msky130_fd_pr__nfet_01v8"] = (-0.42, 0.3)
     for order in (list(values), list(reversed(list(values)))):
         assert run(values, EXTRACTED, order)[0][0][1] == "xdut.xopen.xota.x5"
 
