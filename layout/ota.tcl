@@ -26,11 +26,13 @@ set row_clearance 1.5          ;# last track to the next row
 set link_width 0.6
 
 # Each row of devices has its own bundle of metal3 tracks above it, listed bottom up. Metal4
-# links join the tracks of one net in different bundles.
+# links join the tracks of one net in different bundles. The inputs and the fold nodes sit nearest
+# their devices. A quiet net lies between the nets of the two halves that swing, and between a
+# bundle and the row above it. ZA and ZB each stay on their own half and share a track.
 set bundles {
-    sinks {VSS NBIAS NCAS SENSEA SENSEB PH1 FA FB XA XB OUTP OUTN}
-    pair  {VDD PBIAS TAIL FA FB INP INN}
-    loads {VDD PBIAS PCAS CMC TA TB XA XB VSS ZA ZB OUTP OUTN}
+    sinks {FA FB NCAS XA XB NBIAS OUTP OUTN PH1 SENSEA SENSEB VSS}
+    pair  {FA INP INN FB TAIL PBIAS VDD}
+    loads {VDD CMC PBIAS TA TB PCAS XA XB VSS OUTP {ZA ZB} OUTN}
 }
 
 # The N half is the P half mirrored about x = 0 with these nets exchanged.
@@ -77,7 +79,14 @@ proc swap_net {net} {
 # TRACKS
 proc track_y {bundle net} {
     global bundle_nets bundle_base track_pitch
-    set index [lsearch [dict get $bundle_nets $bundle] $net]
+    set index -1
+    set position 0
+    foreach entry [dict get $bundle_nets $bundle] {
+        if {$net in $entry} {
+            set index $position
+        }
+        incr position
+    }
     if {$index < 0} {
         error "net $net has no track in bundle $bundle"
     }
@@ -384,15 +393,17 @@ set well_half [expr {$row_half + 0.55}]
 paint_box nwell [expr {-$loads_end - 0.3}] [expr {$row_y - $well_half}] [expr {$loads_end + 0.3}] [expr {$row_y + $well_half}]
 
 # LINKS BETWEEN BUNDLES
-# Metal4 from one bundle's track of a net to another's, with a via3 on each. They sit near the
-# axis, where the interdigitated groups reach both halves.
+# Metal4 from one bundle's track of a net to another's, with a via3 on each. They cross the pair's
+# row over the tail halves, clear of the input pair: over the pair, the outputs and XA coupled a
+# few tenths of a femtofarad more into one input than into the other, which fed back around the
+# amplifier and took 9 dB off its gain in the hold loop.
 set links {
-    FA    {2.0 sinks pair}
-    XA    {3.5 sinks loads}
-    OUTP  {5.0 sinks loads}
-    VSS   {6.5 sinks loads}
-    VDD   {8.0 pair loads}
-    PBIAS {9.5 pair loads}
+    FA    {36.0 sinks pair}
+    XA    {37.5 sinks loads}
+    OUTP  {39.0 sinks loads}
+    VSS   {40.5 sinks loads}
+    VDD   {42.0 pair loads}
+    PBIAS {43.5 pair loads}
 }
 foreach {net link} $links {
     lassign $link u from to
