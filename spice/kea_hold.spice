@@ -28,44 +28,21 @@ xota VDD VSS botn botp AMPP AMPN cmc pbias pcas nbias ncas ph1 xa xb xa xb ota
 xcmfb VDD VSS OUTP OUTN VCM vcmb cmc ph1 ph1b ph2 ph2b cmfb
 
 * ESTIMATED WIRE LOADS
-* The drawn core carries its own plates and wiring. What is left is the route between blocks and
-* the wiring inside the amplifier and the CMFB, which are not drawn yet. The amplifier's estimate
-* comes from a floorplan sketch (see the noise budget note): the four 6 pF MIM capacitors (55 um squares)
-* in a 2 x 2 block beside the output stage, the first stage in a column between that block and the
-* core's bottom-plate pins, the CMFB beside the outputs. Metal is taken at 0.1 fF/um, a MIM's
-* met3 bottom plate at 12.6 aF/um2 plus 40 aF/um of fringe, and Magic's plate-to-plate fringe of a
-* MIM at 0.4 fF/um of perimeter (45 fF on a 28 um square). Each 10 fF on an island lowers beta by
-* about 0.005 at ff_hot.
+* The drawn core and the drawn amplifier carry their own plates and wiring. What is left is the
+* route between blocks and the wiring inside the CMFB, which is not drawn yet. Metal is taken at
+* 0.1 fF/um and a MIM's met3 bottom plate at 12.6 aF/um2 plus 40 aF/um of fringe. Each 10 fF on an
+* island lowers beta by about 0.005 at ff_hot.
 * top plates to the flip switches, which sit at the core's edge: 50 um of met2
 cwtopp topp VSS 5f
 cwtopn topn VSS 5f
-* bottom-plate islands to the pair's gates: 60 um of met2 and the 16-finger gate strap (35 um)
-cwbotp botp VSS 10f
-cwbotn botn VSS 10f
-* outputs, amplifier side: C1/C2's met3 bottom plate (3000 um2 and 220 um of edge, 47 fF) and
-* the drains of M15/M17 with 100 um of met3 to the capacitor block (10 fF)
-cwampp AMPP VSS 57f
-cwampn AMPN VSS 57f
+* bottom-plate islands to the amplifier's input pins: 60 um of met2
+cwbotp botp VSS 6f
+cwbotn botn VSS 6f
 * outputs, load side: 200 um of met3 to the flip switches, the pins and the CMFB, and the CMFB's
 * sense capacitors' bottom plates (4 fF)
 cwoutp OUTP VSS 25f
 cwoutn OUTN VSS 25f
-* Miller capacitors: Magic's plate-to-plate fringe of a 55 um MIM (220 um of perimeter), and the
-* top plate's strap to the nulling resistor (30 um)
-cwmilp xota.za AMPP 88f
-cwmiln xota.zb AMPN 88f
-cwzap xota.za VSS 3f
-cwzan xota.zb VSS 3f
-* first-stage outputs XA/XB: M9/M13 drains to the gates of M15 (nine fingers) and of the sense
-* devices, R1 and the reset switch, 90 um of met1/met2 and two gate straps
-cwxa xa VSS 12f
-cwxb xb VSS 12f
-* folding nodes: the pair's drains to the sinks, the sense devices and the cascode, 50 um
-cwfa xota.fa VSS 6f
-cwfb xota.fb VSS 6f
-* the pair's common source: the tail's 48 fingers and both halves of the pair, 100 um
-cwtail xota.tail VSS 10f
-* CMC: the CMFB's capacitors to the gates of M17/M18 (nine 18 um fingers each), 100 um
+* CMC: the CMFB's capacitors to the amplifier's CMC pin, 100 um
 cwcmc cmc VSS 10f
 * CMFB switched capacitors: their met3 bottom plates (150 um2, 4 fF) and 20 um of wiring
 cwcap xcmfb.ap VSS 6f
