@@ -157,6 +157,10 @@ load-side output, 88 fF across each Miller capacitor, 12 fF on XA/XB, 6 fF on th
 commit 7a43d0e, the step error at ss_hot rose from 0.0182 % to 0.0319 % and the loop margin fell by
 0.5 degree at tt and ss_hot (runs ``build/amp/before_sl_*`` and ``r12_sl_*``).
 
+The amplifier is drawn now, and its extraction has taken the place of its estimates. Each island
+keeps 6 fF for the route from the core, and the drawn pair adds 31 to 32 fF of wiring where the
+estimate gave 4 fF (see the note "Hold amplifier layout").
+
 Per-device breakdown of the hold term
 -------------------------------------
 
