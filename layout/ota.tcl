@@ -325,7 +325,7 @@ set metal4_pieces {}
 # FOLDING SINKS, SENSE DEVICES, NFET CASCODES AND OUTPUT DRIVERS
 # Every matched pair is interdigitated across the axis, its N half the P half's mirror. The
 # cascodes and the sense devices are common-centroid. The sinks' six units a side cannot be, and
-# come within one unit pitch of it.
+# their centroids lie a third of a unit pitch apart.
 set last_track [start_row sinks 0 {m3 m5 m9 m15 m19}]
 set sinks_bottom [expr {$row_y - $row_half}]
 device m19 1 0 {XA XB} PH1 VSS
