@@ -97,7 +97,7 @@ signoff: netlist core ota flow
 	for config in $(CONFIGS); do cat build/signoff_$$(basename $$config .toml).log; done; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
-# The tests, the drawn cells and the flow are independent, so they run side by side before the sign-off.
+# The tests, the drawn cells and the flow are independent and run side by side before the sign-off.
 # xschem writes the netlists one at a time.
 test:
 	$(MAKE) netlist
