@@ -62,6 +62,22 @@ flipsw-plot: doc/flipsw.png
 doc/flipsw.png: build/layout/flipsw.gds layout/plot_core.py
 	$(PYTHON_EXE) layout/plot_core.py $< $@
 
+# DRAWN HOLD AMPLIFIER
+# The script runs in a folder of its own, because it clears the .mag and .gds files where it runs.
+.PHONY: ota ota-plot
+ota: build/layout/ota.gds build/netlist/ota.spice
+
+build/layout/ota.gds: layout/ota.tcl
+	@mkdir -p build/layout/ota
+	cd build/layout/ota && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null
+	@test -s build/layout/ota/ota.gds || { echo "magic wrote no ota.gds"; exit 1; }
+	cp build/layout/ota/ota.gds $@
+
+ota-plot: doc/ota.png
+
+doc/ota.png: build/layout/ota.gds layout/plot_core.py
+	$(PYTHON_EXE) layout/plot_core.py $< $@
+
 # CONTROLLER
 # The stock OpenROAD flow of kea_hold_ctrl writes its netlist of kit cells for the whole-circuit
 # benches. The logic benches run in Icarus and Verilator.
@@ -91,7 +107,7 @@ endif
 endif
 
 .PHONY: typ test pytest signoff
-typ: netlist core flipsw flow
+typ: netlist core flipsw ota flow
 	$(if $(FIN),@echo "FIN=$(FIN) snaps to the odd bin at $(FIN_SNAPPED) Hz")
 	signoff sim signoff/kea_hold.toml tran --corner tt $(if $(FIN),--at fin=$(FIN_SNAPPED))
 
@@ -100,7 +116,7 @@ pytest:
 
 # pending rows are printed whatever the verdict
 # The configurations run side by side, each into its own log, printed whole once all have ended.
-signoff: netlist core flipsw flow
+signoff: netlist core flipsw ota flow
 	@mkdir -p build; status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config > build/signoff_$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
@@ -109,12 +125,11 @@ signoff: netlist core flipsw flow
 	for config in $(CONFIGS); do cat build/signoff_$$(basename $$config .toml).log; done; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
-# The tests, the core, the flip switches and the flow are independent, so they run side by side
-# before the sign-off.
+# The tests, the drawn cells and the flow are independent and run side by side before the sign-off.
 # xschem writes the netlists one at a time.
 test:
 	$(MAKE) netlist
-	$(MAKE) -j 3 --output-sync=target pytest core flipsw flow
+	$(MAKE) -j 3 --output-sync=target pytest core flipsw ota flow
 	$(MAKE) signoff
 
 # CORNER AND MISMATCH SWEEPS
@@ -146,7 +161,7 @@ COMMIT = $(shell git describe --always --dirty)
 NOTE ?=
 
 .PHONY: corners mc
-corners: netlist core flipsw flow
+corners: netlist core flipsw ota flow
 	@mkdir -p build; start=$$(date +%s); \
 	signoff sim sweep/corners.toml $(BENCHES) --corner $(CORNERS) -j $(JOBS) --out build/corners \
 	  > build/corners.log 2>&1; \
@@ -154,7 +169,7 @@ corners: netlist core flipsw flow
 	  --corners $(CORNERS) --benches "$(BENCHES)" --command "make corners BENCHES=\"$(BENCHES)\"" --commit $(COMMIT) --note "$(NOTE)" \
 	  --seconds $$(( $$(date +%s) - start )) > build/corners.rst && mv build/corners.rst doc/corners.rst
 
-mc: netlist core flipsw flow
+mc: netlist core flipsw ota flow
 	@mkdir -p build; start=$$(date +%s); \
 	signoff sim sweep/mismatch.toml tran step offset --corner tt -j $(JOBS) --out build/mismatch \
 	  > build/mismatch.log 2>&1; \
@@ -170,7 +185,7 @@ mc: netlist core flipsw flow
 MODEL_BENCH := build/model/bench/spec/model/tt
 
 .PHONY: model
-model: netlist core flipsw flow
+model: netlist core flipsw ota flow
 	@mkdir -p build/model
 	@signoff sim signoff/kea_hold.toml model --corner tt --out build/model/bench > build/model/bench.log 2>&1 || \
 	  echo "signoff sim of the model bench reported a failed run or a missed row"
@@ -186,7 +201,7 @@ model: netlist core flipsw flow
 DATASHEET_SIM := signoff sim signoff/kea_hold.toml tran step loop --corner tt
 
 .PHONY: datasheet
-datasheet: netlist core flipsw flow
+datasheet: netlist core flipsw ota flow
 	@mkdir -p build
 	@$(DATASHEET_SIM) -j 3 --out build/datasheet > build/datasheet.log 2>&1 || \
 	  { tail -n 12 build/datasheet.log; echo "signoff sim reported a failed run or a missed row"; }

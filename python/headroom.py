@@ -65,9 +65,12 @@ def role(path, kind, terminals, blocks, switch_gates):
     if not any(path.startswith(block + ".") for block in blocks):
         return "outside the judged blocks"
     gate = terminals["g"]
+    if gate == terminals["d"] == terminals["s"]:
+        return "dummy"
     if gate.rsplit(".", 1)[-1] in switch_gates:
         return "switch"
-    if gate == terminals["d"]:
+    # the extraction names either end of the channel as the drain
+    if gate in (terminals["d"], terminals["s"]):
         return "diode"
     return None
 
@@ -79,7 +82,7 @@ def judge(devices, show, blocks=BLOCKS, switch_gates=SWITCH_GATES):
     for path, kind, model, terminals in devices:
         reason = role(path, kind, terminals, blocks, switch_gates)
         if reason is not None:
-            if reason in ("switch", "diode"):
+            if reason in ("switch", "diode", "dummy"):
                 excluded.append((path, reason))
             continue
         name = f"m.{path}.m{model}"
@@ -89,8 +92,9 @@ def judge(devices, show, blocks=BLOCKS, switch_gates=SWITCH_GATES):
         missing = [key for key in PARAMETERS if key not in parameters]
         if missing:
             raise HeadroomError(f"{path}: the show listing has no {', '.join(missing)}")
-        # show gives both in the device's own polarity, so a pfet's vds is its Vsd
-        margin = parameters["vds"] - parameters["vdsat"]
+        # show gives both in the device's own polarity, so a pfet's vds is its Vsd. An extracted
+        # finger may have its drain and source the other way round, and then reads a negative vds.
+        margin = abs(parameters["vds"]) - parameters["vdsat"]
         judged.append((margin, path, parameters["vds"], parameters["vdsat"]))
     for block in blocks:
         if not any(path.startswith(block + ".") for path, _, _, _ in devices):
@@ -120,6 +124,9 @@ def main(argv=None):
               f"margin {margin * 1e3:.1f} mV")
     for path, reason in excluded:
         print(f"left out {path}: {reason}")
+    for block in blocks:
+        count = sum(path.startswith(block + ".") for _, path, _, _ in judged)
+        print(f"judged in {block}: {count}")
     margin, path, _, _ = judged[0]
     print(f"worst device: {path}")
     print(f"margin_mv = {margin * 1e3:.4g}")
