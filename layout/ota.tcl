@@ -543,6 +543,16 @@ foreach {port bundle} $ports {
     port make [incr index]
 }
 
+# INTERNAL NETS
+# Labelled, not made ports, so that a flat extraction keeps the schematic's names for the nets
+# that the benches probe.
+foreach {net bundle} {TAIL pair FA pair FB pair TA loads TB loads ZA loads ZB loads} {
+    lassign $track_span($bundle/$net) left right y
+    set x [expr {$net in {FB TB ZB} ? $right - 0.3 : $left + 0.3}]
+    paint_box metal3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $net c metal3
+}
+
 # OUTPUT
 box values 0 0 0 0
 select top cell

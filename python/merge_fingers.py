@@ -7,7 +7,9 @@ import sys
 # nf fingers, as the schematic draws it. The kit's mismatch scales with 1/sqrt(w l), so one device of
 # the summed width draws the same spread as the mean of its fingers.
 TRANSISTOR = re.compile(r"^sky130_fd_pr__[np]fet_")
-NUMBER = re.compile(r"^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+         "f": 1e-15}
 AREAS = ("ad", "as", "pd", "ps")
 
 
@@ -35,9 +37,11 @@ def parse_device(number, line):
     values = {}
     for word in words[6:]:
         key, _, value = word.partition("=")
-        if not value or not NUMBER.match(value):
+        match = NUMBER.match(value)
+        if not match:
             raise NetlistError(f"line {number}: unparsed parameter {word}")
-        values[key.lower()] = float(value)
+        mantissa, suffix = match.groups()
+        values[key.lower()] = float(mantissa) * SCALE[suffix.lower()] if suffix else float(mantissa)
     for key in ("w", "l"):
         if key not in values:
             raise NetlistError(f"line {number}: {name} has no {key}")
@@ -73,7 +77,7 @@ def merge(devices):
 
 def device_line(index, device):
     areas = " ".join(f"{key}={device['areas'][key]:.6g}" for key in AREAS)
-    return (f"X{index} {device['drain']} {device['gate']} {device['source']} {device['bulk']} "
+    return (f"XM{index} {device['drain']} {device['gate']} {device['source']} {device['bulk']} "
             f"{device['model']} w={device['width']:.6g} l={device['values']['l']:.6g} "
             f"nf={device['fingers']} {areas}")
 

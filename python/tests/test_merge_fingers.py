@@ -37,6 +37,12 @@ def test_fingers_in_either_orientation_join_with_their_areas():
     assert "ad=1.5" in words and "as=0.5" in words and "pd=9" in words and "ps=2.5" in words
 
 
+def test_magic_suffixes_are_read():
+    text, _, _ = merge_fingers.merge_netlist(FLAT.replace("ad=0.5 pd=3 as=0.1", "ad=0.5 pd=3k as=100m"))
+    words = [words for words in devices(text) if "nf=3" in words][0]
+    assert "pd=3006" in words and "as=0.5" in words
+
+
 def test_other_width_gate_or_nets_stay_apart():
     text, _, _ = merge_fingers.merge_netlist(FLAT)
     lines = devices(text)
