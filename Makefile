@@ -34,6 +34,23 @@ core-plot: doc/kea_hold_core.png
 doc/kea_hold_core.png: build/layout/kea_hold_core.gds layout/plot_core.py
 	$(PYTHON_EXE) layout/plot_core.py $< $@
 
+# DRAWN CMFB
+# Magic runs in a folder of its own. The core's script clears every GDS in build/layout, so the
+# core is drawn first.
+.PHONY: cmfb cmfb-plot
+cmfb: build/layout/cmfb.gds build/netlist/cmfb.spice
+
+build/layout/cmfb.gds: layout/cmfb.tcl | build/layout/kea_hold_core.gds
+	@mkdir -p build/layout/cmfb
+	cd build/layout/cmfb && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null
+	@test -s build/layout/cmfb/cmfb.gds || { echo "magic wrote no cmfb.gds"; exit 1; }
+	cp build/layout/cmfb/cmfb.gds $@
+
+cmfb-plot: doc/cmfb.png
+
+doc/cmfb.png: build/layout/cmfb.gds layout/plot_core.py
+	$(PYTHON_EXE) layout/plot_core.py $< $@
+
 # CONTROLLER
 # The stock OpenROAD flow of kea_hold_ctrl writes its netlist of kit cells for the whole-circuit
 # benches. The logic benches run in Icarus and Verilator.
