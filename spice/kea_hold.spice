@@ -28,8 +28,8 @@ xota VDD VSS botn botp AMPP AMPN cmc pbias pcas nbias ncas ph1 xa xb xa xb ota
 xcmfb VDD VSS OUTP OUTN VCM vcmb cmc ph1 ph1b ph2 ph2b cmfb
 
 * ESTIMATED WIRE LOADS
-* The drawn core carries its own plates and wiring. What is left is the route between blocks and
-* the wiring inside the amplifier and the CMFB, which are not drawn yet. The amplifier's estimate
+* The drawn core and the drawn CMFB carry their own plates and wiring. What is left is the route
+* between blocks and the wiring inside the amplifier, which is not drawn yet. The amplifier's estimate
 * comes from a floorplan sketch (see the noise budget note): the four 6 pF MIM capacitors (55 um squares)
 * in a 2 x 2 block beside the output stage, the first stage in a column between that block and the
 * core's bottom-plate pins, the CMFB beside the outputs. Metal is taken at 0.1 fF/um, a MIM's
@@ -46,10 +46,9 @@ cwbotn botn VSS 10f
 * the drains of M15/M17 with 100 um of met3 to the capacitor block (10 fF)
 cwampp AMPP VSS 57f
 cwampn AMPN VSS 57f
-* outputs, load side: 200 um of met3 to the flip switches, the pins and the CMFB, and the CMFB's
-* sense capacitors' bottom plates (4 fF)
-cwoutp OUTP VSS 25f
-cwoutn OUTN VSS 25f
+* outputs, load side: 200 um of met3 to the flip switches, the pins and the CMFB
+cwoutp OUTP VSS 21f
+cwoutn OUTN VSS 21f
 * Miller capacitors: Magic's plate-to-plate fringe of a 55 um MIM (220 um of perimeter), and the
 * top plate's strap to the nulling resistor (30 um)
 cwmilp xota.za AMPP 88f
@@ -67,11 +66,6 @@ cwfb xota.fb VSS 6f
 cwtail xota.tail VSS 10f
 * CMC: the CMFB's capacitors to the gates of M17/M18 (nine 18 um fingers each), 100 um
 cwcmc cmc VSS 10f
-* CMFB switched capacitors: their met3 bottom plates (150 um2, 4 fF) and 20 um of wiring
-cwcap xcmfb.ap VSS 6f
-cwcan xcmfb.an VSS 6f
-cwcrp xcmfb.rp VSS 3f
-cwcrn xcmfb.rn VSS 3f
 * clocks and VBP from their sources to the core's pins
 cwph1 ph1 VSS 10f
 cwph1b ph1b VSS 10f
