@@ -80,7 +80,7 @@ endif
 endif
 
 .PHONY: typ test pytest signoff
-typ: netlist core flow
+typ: netlist core cmfb flow
 	$(if $(FIN),@echo "FIN=$(FIN) snaps to the odd bin at $(FIN_SNAPPED) Hz")
 	signoff sim signoff/kea_hold.toml tran --corner tt $(if $(FIN),--at fin=$(FIN_SNAPPED))
 
@@ -89,7 +89,7 @@ pytest:
 
 # pending rows are printed whatever the verdict
 # The configurations run side by side, each into its own log, printed whole once both have ended.
-signoff: netlist core flow
+signoff: netlist core cmfb flow
 	@mkdir -p build; status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config > build/signoff_$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
@@ -134,7 +134,7 @@ COMMIT = $(shell git describe --always --dirty)
 NOTE ?=
 
 .PHONY: corners mc
-corners: netlist core flow
+corners: netlist core cmfb flow
 	@mkdir -p build; start=$$(date +%s); \
 	signoff sim sweep/corners.toml $(BENCHES) --corner $(CORNERS) -j $(JOBS) --out build/corners \
 	  > build/corners.log 2>&1; \
@@ -142,7 +142,7 @@ corners: netlist core flow
 	  --corners $(CORNERS) --benches "$(BENCHES)" --command "make corners BENCHES=\"$(BENCHES)\"" --commit $(COMMIT) --note "$(NOTE)" \
 	  --seconds $$(( $$(date +%s) - start )) > build/corners.rst && mv build/corners.rst doc/corners.rst
 
-mc: netlist core flow
+mc: netlist core cmfb flow
 	@mkdir -p build; start=$$(date +%s); \
 	signoff sim sweep/mismatch.toml tran step offset --corner tt -j $(JOBS) --out build/mismatch \
 	  > build/mismatch.log 2>&1; \
@@ -158,7 +158,7 @@ mc: netlist core flow
 MODEL_BENCH := build/model/bench/spec/model/tt
 
 .PHONY: model
-model: netlist core flow
+model: netlist core cmfb flow
 	@mkdir -p build/model
 	@signoff sim signoff/kea_hold.toml model --corner tt --out build/model/bench > build/model/bench.log 2>&1 || \
 	  echo "signoff sim of the model bench reported a failed run or a missed row"
@@ -174,7 +174,7 @@ model: netlist core flow
 DATASHEET_SIM := signoff sim signoff/kea_hold.toml tran step loop --corner tt
 
 .PHONY: datasheet
-datasheet: netlist core flow
+datasheet: netlist core cmfb flow
 	@mkdir -p build
 	@$(DATASHEET_SIM) -j 3 --out build/datasheet > build/datasheet.log 2>&1 || \
 	  { tail -n 12 build/datasheet.log; echo "signoff sim reported a failed run or a missed row"; }
