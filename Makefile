@@ -65,7 +65,7 @@ doc/flipsw.png: build/layout/flipsw.gds layout/plot_core.py
 # DRAWN HOLD AMPLIFIER
 # The script runs in a folder of its own, because it clears the .mag and .gds files where it runs.
 .PHONY: ota ota-plot
-ota: build/layout/ota.gds build/netlist/ota.spice
+ota: build/layout/ota.gds build/netlist/ota.spice build/joined/ota.spice
 
 build/layout/ota.gds: layout/ota.tcl
 	@mkdir -p build/layout/ota
@@ -76,6 +76,23 @@ build/layout/ota.gds: layout/ota.tcl
 ota-plot: doc/ota.png
 
 doc/ota.png: build/layout/ota.gds layout/plot_core.py
+	$(PYTHON_EXE) layout/plot_core.py $< $@
+
+# DRAWN CMFB
+# Magic runs in a folder of its own. The core's script clears every GDS in build/layout, so the
+# core is drawn first.
+.PHONY: cmfb cmfb-plot
+cmfb: build/layout/cmfb.gds build/netlist/cmfb.spice
+
+build/layout/cmfb.gds: layout/cmfb.tcl | build/layout/kea_hold_core.gds
+	@mkdir -p build/layout/cmfb
+	cd build/layout/cmfb && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null
+	@test -s build/layout/cmfb/cmfb.gds || { echo "magic wrote no cmfb.gds"; exit 1; }
+	cp build/layout/cmfb/cmfb.gds $@
+
+cmfb-plot: doc/cmfb.png
+
+doc/cmfb.png: build/layout/cmfb.gds layout/plot_core.py
 	$(PYTHON_EXE) layout/plot_core.py $< $@
 
 # CONTROLLER
@@ -107,7 +124,7 @@ endif
 endif
 
 .PHONY: typ test pytest signoff
-typ: netlist core flipsw ota flow
+typ: netlist core flipsw ota cmfb flow
 	$(if $(FIN),@echo "FIN=$(FIN) snaps to the odd bin at $(FIN_SNAPPED) Hz")
 	signoff sim signoff/kea_hold.toml tran --corner tt $(if $(FIN),--at fin=$(FIN_SNAPPED))
 
@@ -116,7 +133,7 @@ pytest:
 
 # pending rows are printed whatever the verdict
 # The configurations run side by side, each into its own log, printed whole once all have ended.
-signoff: netlist core flipsw ota flow
+signoff: netlist core flipsw ota cmfb flow
 	@mkdir -p build; status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config > build/signoff_$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
@@ -161,7 +178,7 @@ COMMIT = $(shell git describe --always --dirty)
 NOTE ?=
 
 .PHONY: corners mc
-corners: netlist core flipsw ota flow
+corners: netlist core flipsw ota cmfb flow
 	@mkdir -p build; start=$$(date +%s); \
 	signoff sim sweep/corners.toml $(BENCHES) --corner $(CORNERS) -j $(JOBS) --out build/corners \
 	  > build/corners.log 2>&1; \
@@ -169,7 +186,7 @@ corners: netlist core flipsw ota flow
 	  --corners $(CORNERS) --benches "$(BENCHES)" --command "make corners BENCHES=\"$(BENCHES)\"" --commit $(COMMIT) --note "$(NOTE)" \
 	  --seconds $$(( $$(date +%s) - start )) > build/corners.rst && mv build/corners.rst doc/corners.rst
 
-mc: netlist core flipsw ota flow
+mc: netlist core flipsw ota cmfb flow
 	@mkdir -p build; start=$$(date +%s); \
 	signoff sim sweep/mismatch.toml tran step offset --corner tt -j $(JOBS) --out build/mismatch \
 	  > build/mismatch.log 2>&1; \
@@ -185,7 +202,7 @@ mc: netlist core flipsw ota flow
 MODEL_BENCH := build/model/bench/spec/model/tt
 
 .PHONY: model
-model: netlist core flipsw ota flow
+model: netlist core flipsw ota cmfb flow
 	@mkdir -p build/model
 	@signoff sim signoff/kea_hold.toml model --corner tt --out build/model/bench > build/model/bench.log 2>&1 || \
 	  echo "signoff sim of the model bench reported a failed run or a missed row"
@@ -201,7 +218,7 @@ model: netlist core flipsw ota flow
 DATASHEET_SIM := signoff sim signoff/kea_hold.toml tran step loop --corner tt
 
 .PHONY: datasheet
-datasheet: netlist core flipsw ota flow
+datasheet: netlist core flipsw ota cmfb flow
 	@mkdir -p build
 	@$(DATASHEET_SIM) -j 3 --out build/datasheet > build/datasheet.log 2>&1 || \
 	  { tail -n 12 build/datasheet.log; echo "signoff sim reported a failed run or a missed row"; }

@@ -28,27 +28,20 @@ xota VDD VSS botn botp AMPP AMPN cmc pbias pcas nbias ncas ph1 xa xb xa xb ota
 xcmfb VDD VSS OUTP OUTN VCM vcmb cmc ph1 ph1b ph2 ph2b cmfb
 
 * ESTIMATED WIRE LOADS
-* The drawn core, flip switches and amplifier carry their own plates and wiring. What is left is
-* the route between blocks and the wiring inside the CMFB, which is not drawn yet. Metal is taken at
-* 0.1 fF/um and a MIM's met3 bottom plate at 12.6 aF/um2 plus 40 aF/um of fringe. Each 10 fF on an
-* island lowers beta by about 0.005 at ff_hot.
+* The drawn core, flip switches, amplifier and CMFB carry their own plates and wiring. What is left
+* is the route between blocks. Metal is taken at 0.1 fF/um. Each 10 fF on an island lowers beta by
+* about 0.005 at ff_hot.
 * top plates to the flip switches, which sit at the core's edge: 50 um of met2
 cwtopp topp VSS 5f
 cwtopn topn VSS 5f
 * bottom-plate islands to the amplifier's input pins: 60 um of met2
 cwbotp botp VSS 6f
 cwbotn botn VSS 6f
-* outputs, load side: 200 um of met3 to the flip switches, the pins and the CMFB, and the CMFB's
-* sense capacitors' bottom plates (4 fF)
-cwoutp OUTP VSS 25f
-cwoutn OUTN VSS 25f
+* outputs, load side: 200 um of met3 to the flip switches, the pins and the CMFB
+cwoutp OUTP VSS 21f
+cwoutn OUTN VSS 21f
 * CMC: the CMFB's capacitors to the amplifier's CMC pin, 100 um
 cwcmc cmc VSS 10f
-* CMFB switched capacitors: their met3 bottom plates (150 um2, 4 fF) and 20 um of wiring
-cwcap xcmfb.ap VSS 6f
-cwcan xcmfb.an VSS 6f
-cwcrp xcmfb.rp VSS 3f
-cwcrn xcmfb.rn VSS 3f
 * clocks and VBP from their sources to the core's pins
 cwph1 ph1 VSS 10f
 cwph1b ph1b VSS 10f
