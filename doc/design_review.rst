@@ -239,6 +239,8 @@ at which the sign-off runs it.
        wiring estimated from a floorplan of the amplifier and the CMFB (10 fF on each island, 57 fF
        on each amplifier output, 88 fF across each Miller capacitor). With them the step error at
        ss_hot rose from 0.018 % to 0.032 % before the pair change (see the noise budget note).
+       Since then the three blocks are drawn, and their extractions replace these estimates (see
+       the notes on their layouts).
      - ``stress``, ``step`` and ``loop`` at every corner.
    * - R13
      - The HD3 model row took typed-in capacitances at every corner (Cgg 143 fF against Cboost

@@ -134,8 +134,8 @@ from ``signoff sim`` runs ``build/amp/before_box``, ``before_noise_ffhot``, ``fi
 ``fix_noise``. The findings R8 and P1 (212.8 uV at ff and 242 uV at fs, 1.62 V, 105 C) were for the
 largest part this error.
 
-Wire loads of the undrawn blocks
---------------------------------
+Wire loads of the blocks before they were drawn
+-----------------------------------------------
 
 Finding R12: the flip switches are ``bootsw`` cells like the drawn input switches, whose extraction
 carries about 32 fF on G, 94 fF on CT, 21 fF on P and 136 fF on PWB per switch. ``flipsw`` puts
@@ -158,9 +158,11 @@ load-side output, 88 fF across each Miller capacitor, 12 fF on XA/XB, 6 fF on th
 commit 7a43d0e, the step error at ss_hot rose from 0.0182 % to 0.0319 % and the loop margin fell by
 0.5 degree at tt and ss_hot (runs ``build/amp/before_sl_*`` and ``r12_sl_*``).
 
-The amplifier is drawn now, and its extraction has taken the place of its estimates. Each island
-keeps 6 fF for the route from the core, and the drawn pair adds 31 to 32 fF of wiring where the
-estimate gave 4 fF (see the note "Hold amplifier layout").
+The amplifier and the CMFB are drawn now, and their extractions have taken the place of these
+estimates. Each island keeps 6 fF for the route from the core, and the drawn pair adds 31 to 32 fF
+of wiring where the estimate gave 4 fF (see the note "Hold amplifier layout"). The load-side
+outputs keep 21 fF for the route, because the CMFB's sense plates are now in its extraction (see
+the note "CMFB layout"). Only the routes between blocks are still estimates.
 
 Per-device breakdown of the hold term
 -------------------------------------

@@ -265,6 +265,59 @@ with the amplifier's 155 wiring capacitors deleted (ngspice with the run's own i
 314 s. It read a settling error of 0.00113 %, so the wiring, mostly the MIMs' plate capacitance,
 doubles that error at tt.
 
+Joined fingers in the whole circuit
+-----------------------------------
+
+The whole-circuit benches therefore take the amplifier's own flat extraction instead of signoff's:
+``layout/extract_flat.tcl`` extracts the drawn amplifier flat with Magic (capacitance only, every
+coupling kept), and ``python/merge_fingers.py`` joins the fingers that share gate, bulk, length,
+width and both diffusion nets into one device of the summed width with that many fingers, summing
+their junction areas. The 213 fingers become 21 devices (the schematic's 20 and the dummies), and
+every wiring capacitor is kept. The script labels the internal nets (TAIL, FA, FB, TA, TB, ZA, ZB),
+so the extraction keeps the schematic's names that the benches probe. The kit draws each device's
+mismatch with a spread of 1/sqrt(W L) of the instance, so a joined device has the spread of the
+mean of its fingers. The configuration of the amplifier alone still judges signoff's own
+extraction, finger by finger.
+
+With the core, the flip switches and the CMFB extracted as well, the whole circuit at tt reads
+(``signoff sim signoff/kea_hold.toml BENCH --corner tt`` on the commit that merged the three
+blocks, run beside other work):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Joined amplifier
+     - CPU (s)
+   * - ``loop`` phase margin, worst level (deg)
+     - 73.62
+     - 216
+   * - ``loop`` unity-gain frequency at VCM (MHz)
+     - 50.15
+     -
+   * - ``loop`` common-mode margin (deg)
+     - 105.59
+     -
+   * - ``loop`` ``gain_db_peak`` (dB)
+     - 97.50
+     -
+   * - ``loop`` flip switch resistance (ohm)
+     - 95.9
+     -
+   * - ``step`` settling error at CLK + 40 ns (%)
+     - 0.00217
+     - 172
+   * - ``noise`` (uV rms), beta
+     - 149.19, 0.718
+     - 87
+   * - ``headroom`` (mV), devices judged
+     - 152.4, 37
+     - 46
+
+The margins, the gain, beta and the settling agree with the per-finger extraction above to within
+0.5 degree, 0.01 dB and 2 %. The flip switch's resistance is the drawn flip switches' (see the note
+on their layout).
+
 Not done
 --------
 

@@ -12,13 +12,24 @@ VALUE_HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = ("schematic", "configured", "layout")
 SWEEP_HEADER = ["fin_hz", "model_icarus_db", "model_verilator_db", "transistor_db"]
 KICK_FIGURES = ("kick_mv", "kick_ma", "hold_kick_mv")
-RUN_KEYS = ("command", "commit", "verdict", "minutes", "core.area_um2", "caught", "note")
+# The drawn blocks: figure key of the area in the recorded run, picture, name and content
+DRAWN = (
+    ("core.area_um2", "core", "kea_hold_core", "the input switches, sampling capacitors and bottom-plate switches"),
+    ("flipsw.area_um2", "flipsw", "flipsw", "the flip switches and the output short"),
+    ("ota.area_um2", "ota", "ota", "the hold amplifier"),
+    ("cmfb.area_um2", "cmfb", "cmfb", "the switched-capacitor common-mode feedback"),
+)
+AREA_KEYS = tuple(key for key, _, _, _ in DRAWN)
+RUN_KEYS = ("command", "commit", "verdict", "minutes") + AREA_KEYS + ("caught", "note")
 PLOTS = {
     "sfdr": "datasheet_sfdr.png",
     "spectrum": "datasheet_spectrum.png",
     "step": "datasheet_step.png",
     "loop": "datasheet_loop.png",
     "core": "kea_hold_core.png",
+    "flipsw": "flipsw.png",
+    "ota": "ota.png",
+    "cmfb": "cmfb.png",
 }
 
 PINS = (
@@ -151,7 +162,7 @@ def read_run_note(path):
     for key in ("command", "commit"):
         if key not in note:
             raise DatasheetError(f"{path} does not name the run's {key}")
-    for key in ("minutes", "core.area_um2"):
+    for key in ("minutes",) + AREA_KEYS:
         if key in note:
             note[key] = parse_number(note[key], f"{path} ({key})")
     return note
@@ -354,7 +365,7 @@ def source_text(row, entries, benches):
         except OSError as error:
             raise DatasheetError(f"cannot read deck {deck}: {error}") from None
         if WHOLE_CIRCUIT.search(text) or ".include benches/harness.sp" in text:
-            return "transistors, extracted core"
+            return "transistors, extracted blocks"
     netlists = {netlist for _, _, netlist in entries}
     return "transistors, schematic" if netlists <= {"schematic"} else "transistors"
 
@@ -514,10 +525,10 @@ def write_datasheet(args):
     out += [f"Every figure below comes from one run of `{run['command']}` on commit {run['commit']}"
             f"{minutes}{verdict}.{note} Typical is tt. The worst is taken over the sign-off corners: "
             f"{corner_list}. A row limited to fewer corners says so.", "",
-            "In the source column, \"extracted core\" means the whole circuit with the drawn core "
-            "(input switches, sampling capacitors, bottom-plate switches) simulated from its "
-            "capacitance extraction and every other block from its schematic netlist with estimated "
-            "wire loads.", ""]
+            "In the source column, \"extracted blocks\" means the whole circuit with the drawn core, "
+            "flip switches, amplifier and CMFB simulated from their capacitance extraction, the "
+            "routes between them from estimated wire loads, and the clock generator and the bias "
+            "from their schematic netlists.", ""]
     lines = []
     missed = []
     for row in rows:
@@ -548,11 +559,12 @@ def write_datasheet(args):
     else:
         out.append(f"The recorded run gives no power figure (the specification's limit is {limit_text(power)}).")
     out.append("")
-    if "core.area_um2" in run:
-        out.append(f"The drawn core (kea_hold_core) covers {run['core.area_um2']:.0f} um2 as measured "
-                   "in the recorded run. The rest of the circuit is not drawn yet.")
-    else:
-        out.append("The recorded run gives no area of the drawn core.")
+    areas = [[f"`{cell}`", what, f"{run[key]:.0f}" if key in run else "not in the recorded run"]
+             for key, _, cell, what in DRAWN]
+    out.append("Areas of the drawn blocks, as signoff measures them in the recorded run. The clock "
+               "generator and the bias are not drawn yet, and the routes between blocks are not drawn.")
+    out.append("")
+    out += table(["Block", "Content", "Area (um2)"], areas)
 
     out += ["", "## Planted faults", "",
             "Each fault is a patch that signoff applies to a copy of the project. The check that catches "
@@ -594,8 +606,9 @@ def write_datasheet(args):
             f"![Held output spectrum at tt]({image['spectrum']})", "",
             f"![Settling of a 0.6 V differential step at tt]({image['step']})", "",
             f"![Hold-loop gain at tt]({image['loop']})", "",
-            "The drawn core, from `make core`:", "",
-            f"![The drawn core]({image['core']})", ""]
+            "The drawn blocks, from `make core`, `make flipsw`, `make ota` and `make cmfb`:", ""]
+    for _, picture, cell, what in DRAWN:
+        out += [f"![{cell}, {what}]({image[picture]})", ""]
 
     sources = [args.values, args.run, args.sweep, args.kick, args.pending, args.corners, args.mismatch,
                args.config] + list(args.fault_configs)

@@ -43,15 +43,15 @@ Install the Python packages once with `python3 -m pip install -r requirements.tx
 make typ              # or make typ FIN=2.4e6
 ```
 
-builds the leaf netlists, draws and extracts the core, routes the controller (about 3 minutes on
-an idle machine) and runs the `tran` bench at tt, which takes about 13 minutes of one core. A FIN
+builds the leaf netlists, draws and extracts the drawn blocks, routes the controller (about 3
+minutes on an idle machine) and runs the `tran` bench at tt, which takes about 13 minutes of one core. A FIN
 that is not a number between 0 and 5 MHz is refused before anything is built. The last lines are
 signoff's: the figures of the run (`sfdr_db`, `gain`, `power_mw`, `fin_hz`, the input frequency
 after snapping, and the input kick `kick_mv` and `kick_ma`), one line for each row that the run
-judges, and a closing line. A row reads "met on the schematic" because every block but the drawn
-core (`kea_hold_core`, simulated from its extraction) is still simulated from its schematic with
-estimated wire loads; "Not a sign-off" only says that one bench at one corner is not the whole
-sign-off, which `make test` runs. The deck, its log and the held record are in
+judges, and a closing line. A row reads "met on the schematic" because the clock generator and the
+bias are still simulated from their schematics (the core, the flip switches, the amplifier and
+the CMFB are drawn and simulated from their extraction); "Not a sign-off" only says that one bench
+at one corner is not the whole sign-off, which `make test` runs. The deck, its log and the held record are in
 `build/signoff/kea_hold/spec/tran/tt/`.
 
 ## Results
@@ -118,6 +118,27 @@ extracted core, against the specification's -78 dBc.
 
 ![The drawn core](doc/kea_hold_core.png)
 
+The hold stage is drawn too, each block by its own Magic script in `layout/` and signed off on
+its own by a configuration of kind analog in `signoff/` (DRC clean in both decks, matched by LVS,
+one row on the block alone at tt, ss_hot and ff_cold, on its extraction). The figures are from
+`signoff run signoff/BLOCK.toml` on the commit that merged the three blocks.
+
+| Block | Drawn as | Size (um) | Area (um2) | Own row | tt / ss_hot / ff_cold |
+|---|---|---|---|---|---|
+| `ota` | interdigitated pairs mirrored about one axis, common-centroid input pair with end dummies, the four 6 pF MIMs in a row above | 236.0 x 138.1 | 32697 | `ota_gain`, gain in flip-around feedback, at least 70 dB | 101.0 / 93.8 / 103.0 dB |
+| `cmfb` | sense capacitors facing each other across the axis, refresh capacitors outside them, switches below | 62.0 x 30.8 | 1911 | `cmfb_cm_error`, CMC against VCMB after 40 cycles, at most 5 mV | 0.381 / 0.354 / 0.376 mV |
+| `flipsw` | both bootstrapped flip switches mirrored in one deep n-well, drawn by the core's own procedures, the output short across the axis | 86.6 x 57.8 | 5028 | `flip_ohm`, on-resistance in hold, at most 300 ohm | 83.2 / 125.2 / 54.9 ohm |
+
+Every bench of the whole circuit simulates these blocks from their extraction (capacitance only).
+The amplifier's 213 fingers would each be a device in signoff's extraction, which made every
+bench two to three and a half times as slow, so the benches take its own flat extraction with the
+parallel fingers joined into one device each (`python/merge_fingers.py`; see the note on CI time).
+The notes on each block's layout give what the extraction moved.
+
+![The drawn amplifier](doc/ota.png)
+![The drawn CMFB](doc/cmfb.png)
+![The drawn flip switches](doc/flipsw.png)
+
 `make corners` and `make mc` run the same benches over the whole box and over fixed-seed mismatch.
 The last corner sweep ran `noise`, `step` and `headroom` at 35 points (the sign-off corners, every
 process corner at both supplies and both temperatures, the passives crossed with the transistors,
@@ -133,6 +154,7 @@ run is of an earlier circuit and says so.
 |---|---|
 | `make typ` | the whole circuit at typical on a coherent 128-sample record; `make typ FIN=4.9e6` snaps the input to the nearest odd bin (4.921875 MHz by default) |
 | `make core` | draws the core in Magic (`layout/kea_hold_core.tcl`) into `build/layout/`; `make core-plot` redraws `doc/kea_hold_core.png` with KLayout |
+| `make ota`, `make cmfb`, `make flipsw` | draw the amplifier, the CMFB and the flip switches (`layout/ota.tcl`, `layout/cmfb.tcl`, `layout/flipsw.tcl`, which shares `layout/bootsw.tcl` with the core); `make ota-plot`, `cmfb-plot` and `flipsw-plot` redraw their pictures |
 | `make flow` | the controller through the stock OpenROAD flow, and its netlist of kit cells for the benches |
 | `make logic` | the controller's self-checking bench around the model in Icarus and Verilator, and its reset test |
 | `make model` | the model bench at tt, the `tran` bench at three odd bins, and the model over every odd bin from 0.55 to 4.92 MHz, into `build/model/sfdr_sweep.csv` |
@@ -154,16 +176,16 @@ failed stands in `signoff/pending`.
 |---|---|
 | `xschem/` | leaf schematics: `bootsw`, `bpsw`, `shortsw`, `ota`, `cmfb`, `bias`, `clkgen` |
 | `spice/` | `kea_hold_core`, `flipsw`, `kea_hold` (with `kea_hold_open`, the same circuit with its hold loop brought out and no controller), and `pw2dn` with the well diodes of the drawn switch |
-| `layout/` | the Magic script of the core and the script of its picture |
+| `layout/` | the Magic scripts of the core, the amplifier, the CMFB and the flip switches (with the bootstrapped switch's procedures that the core and the flip switches share), the flat extraction of a drawn block, and the script of the pictures |
 | `rtl/` | the controller `kea_hold_ctrl`, its benches and their runner |
 | `flow/` | the controller's OpenROAD configuration, its run script and the netlist writer |
 | `model/` | the real-number model, its record bench, and the decks of its block simulations |
 | `benches/` | ngspice decks, one for each bench of the sign-off, the shared harness and the keepers of the small-signal benches |
-| `python/` | coherent FFT, held-record and loop-gain figures, stress scan, headroom, HD3 model, model parameters and bench, input-frequency check, datasheet and sweep reports, with their tests |
-| `signoff/` | the sign-off configurations (`kea_hold.toml`, `core.toml`), the copy of the locked limits, and `pending` |
+| `python/` | coherent FFT, held-record and loop-gain figures, stress scan, headroom, HD3 model, model parameters and bench, input-frequency check, finger joining of an extraction, datasheet and sweep reports, with their tests |
+| `signoff/` | the sign-off configurations (`kea_hold.toml`, and `core.toml`, `ota.toml`, `cmfb.toml`, `flipsw.toml` for the drawn blocks alone), the copy of the locked limits, and `pending` |
 | `sweep/` | the configurations of `make corners` (the whole box, the crossings and every passive corner at 1.62 V, 105 C) and `make mc`, outside `signoff/` so that CI does not run them |
 | `tests/cases/` | the planted faults, each a patch that signoff applies to a copy, and a sweep file for the datasheet's tests |
-| `doc/` | datasheet, design review, failure notes, model, controller, bias, noise budget, long track and stopped clock, transient convergence, what limits the SFDR, corner, crossed-corner and mismatch runs |
+| `doc/` | datasheet, design review, failure notes, model, controller, bias, noise budget, long track and stopped clock, transient convergence, what limits the SFDR, the drawn blocks' layouts, CI time, corner, crossed-corner and mismatch runs |
 
 ## Notes
 
