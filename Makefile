@@ -164,6 +164,9 @@ ifneq ($(filter corners,$(MAKECMDGOALS)),)
 ifneq ($(filter-out $(SWEEP_BENCHES),$(BENCHES)),)
 $(error BENCHES holds $(filter-out $(SWEEP_BENCHES),$(BENCHES)), not among $(SWEEP_BENCHES))
 endif
+ifneq ($(filter-out $(addsuffix .%,$(BENCHES)),$(FIGURES)),)
+$(error FIGURES holds $(filter-out $(addsuffix .%,$(BENCHES)),$(FIGURES)), not BENCH.FIGURE of a bench in BENCHES)
+endif
 ifeq ($(strip $(BENCHES)),)
 $(error BENCHES is empty; give some of $(SWEEP_BENCHES))
 endif
@@ -176,6 +179,8 @@ endif
 endif
 COMMIT = $(shell git describe --always --dirty)
 NOTE ?=
+# bench figures that no row judges, printed at every point (step.residue_pct)
+FIGURES ?=
 
 .PHONY: corners mc
 corners: netlist core flipsw ota cmfb flow
@@ -183,7 +188,8 @@ corners: netlist core flipsw ota cmfb flow
 	signoff sim sweep/corners.toml $(BENCHES) --corner $(CORNERS) -j $(JOBS) --out build/corners \
 	  > build/corners.log 2>&1; \
 	python3 python/sweep_report.py corners --out build/corners --config sweep/corners.toml \
-	  --corners $(CORNERS) --benches "$(BENCHES)" --command "make corners BENCHES=\"$(BENCHES)\"" --commit $(COMMIT) --note "$(NOTE)" \
+	  --corners $(CORNERS) --benches "$(BENCHES)" --command "make corners BENCHES=\"$(BENCHES)\"$(if $(FIGURES), FIGURES=\"$(FIGURES)\")" \
+	  --commit $(COMMIT) --note "$(NOTE)" $(foreach figure,$(FIGURES),--figure $(figure)) \
 	  --seconds $$(( $$(date +%s) - start )) > build/corners.rst && mv build/corners.rst doc/corners.rst
 
 mc: netlist core flipsw ota cmfb flow

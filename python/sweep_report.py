@@ -137,6 +137,24 @@ def read_figures(folder):
     return figures
 
 
+def figures_report(out, corners, names):
+    """Bench figures that no row judges, one column each, at every corner of the sweep."""
+    grid = []
+    for corner in corners:
+        line = [corner]
+        for name in names:
+            bench, _, figure = name.partition(".")
+            if not bench or not figure:
+                raise ReportError(f"{name} is not BENCH.FIGURE")
+            found = read_figures(os.path.join(out, "spec", bench, corner))
+            if figure not in found:
+                raise ReportError(f"{bench} at {corner} printed no {figure}")
+            line.append(f"{spec_rows.parse_number(found[figure], f'{bench}.{figure} at {corner}'):.4g}")
+        grid.append(line)
+    lines = ["", "Figures that no row judges, at every corner:", ""]
+    return lines + list_table(["Corner"] + [f"``{name}``" for name in names], grid)
+
+
 def mismatch_report(rows, out, heading):
     """Each sample's figures for every row that has samples, with mean, sigma and worst."""
     lines = [heading, "=" * len(heading), ""]
@@ -222,6 +240,8 @@ def main(argv=None):
     parser.add_argument("--commit", required=True)
     parser.add_argument("--seconds", type=float, required=True, help="wall time of the sweep")
     parser.add_argument("--note", default="", help="a sentence on how the sweep differs from CI")
+    parser.add_argument("--figure", action="append", default=[],
+                        help="BENCH.FIGURE printed at every corner beside the rows (corners only)")
     args = parser.parse_args(argv)
 
     try:
@@ -232,6 +252,8 @@ def main(argv=None):
             values = read_values(os.path.join(args.out, "spec", "values.csv"))
             benches = args.benches.split() if args.benches else None
             body = corners_report(rows, values, args.corners.split(","), "Corner sweep", benches)
+            if args.figure:
+                body += figures_report(args.out, args.corners.split(","), args.figure)
         else:
             body = mismatch_report(rows, args.out, "Mismatch sweep")
     except (ReportError, OSError, KeyError, ValueError) as error:

@@ -229,3 +229,37 @@ def test_command_line_writes_the_note(tmp_path, capsys):
     assert code == 0
     text = capsys.readouterr().out
     assert "Decks of an older run." in text and "in 1 minutes" in text
+
+
+# FIGURES THAT NO ROW JUDGES
+
+def step_log(folder, corner, text):
+    run = folder / "spec" / "step" / corner
+    run.mkdir(parents=True)
+    (run / "run.log").write_text(text)
+
+
+def test_figures_at_every_corner(tmp_path, capsys):
+    values_csv(tmp_path, ["settling,a,0.01,%,layout", "settling,b,0.02,%,layout"])
+    step_log(tmp_path, "a", "residue_pct = 1.0912345e+01\nsettle_error_pct = 0.01\n")
+    step_log(tmp_path, "b", "residue_pct = 0.07\n")
+    code = sweep_report.main(["corners", "--out", str(tmp_path), "--config",
+                              str(configuration(tmp_path)), "--corners", "a,b", "--command", "x",
+                              "--commit", "0", "--seconds", "60", "--figure", "step.residue_pct"])
+    assert code == 0
+    text = capsys.readouterr().out
+    assert "     - ``step.residue_pct``\n   * - a\n     - 10.91\n   * - b\n     - 0.07" in text
+
+
+@pytest.mark.parametrize("figure, second", [("step.residue_pct", "settle_error_pct = 0.02\n"),
+                                            ("residue_pct", "residue_pct = 0.07\n"),
+                                            ("step.residue_pct", "residue_pct = nan\n")])
+def test_a_figure_missing_or_garbled_at_a_corner_fails(tmp_path, capsys, figure, second):
+    values_csv(tmp_path, ["settling,a,0.01,%,layout", "settling,b,0.02,%,layout"])
+    step_log(tmp_path, "a", "residue_pct = 10.9\n")
+    step_log(tmp_path, "b", second)
+    code = sweep_report.main(["corners", "--out", str(tmp_path), "--config",
+                              str(configuration(tmp_path)), "--corners", "a,b", "--command", "x",
+                              "--commit", "0", "--seconds", "60", "--figure", figure])
+    assert code != 0
+    assert capsys.readouterr().out == ""
