@@ -56,47 +56,46 @@ at one corner is not the whole sign-off, which `make test` runs. The deck, its l
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit b5e965c with an empty
-HOME, which ran `signoff run` on `signoff/core.toml` and `signoff/kea_hold.toml`; both ended
-`SIGNOFF PASS`. `make test` took 53 minutes of wall time and 330 CPU-minutes (user and system,
-ngspice included) on 8 cores, beside a corner sweep and a `tran` run at lower priority. The
-datasheet, `doc/datasheet.md`, is written from the same run (`doc/runs/`), and the table below is
-the same as its table. Every bench of the whole circuit simulates the drawn core from its
-extraction (Magic, capacitance only) and the other blocks from their schematic netlists with
-estimated wire loads. The worst column is the worst of tt, ss_cold (ss, 1.62 V, 0 C), ss_hot (ss,
-1.62 V, 105 C), ff_cold (ff, 1.98 V, 0 C) and ff_hot (ff, 1.98 V, 105 C); the stress rows run every
-corner at 1.98 V and the long-track rows at 1.62 V. The SFDR at tt reads 0.9 dB low at the `tran`
-bench's reltol of 1e-5: the model bench's own run at 1e-6 reads 108.9 dB (see the note on
-transient convergence). All four planted faults were caught in that run.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 885af64 with an empty
+HOME on an otherwise idle machine, which ran `signoff run` on every configuration in `signoff/`
+(`core`, `flipsw`, `ota`, `cmfb` and `kea_hold`); all five ended `SIGNOFF PASS`. `make test` took
+48 minutes of wall time and 342 CPU-minutes (user, ngspice included) on 8 cores. The datasheet,
+`doc/datasheet.md`, is written from the same run (`doc/runs/`), and the table below is the same as
+its table. Every bench of the whole circuit simulates the drawn core, flip switches, amplifier and
+CMFB from their extraction (Magic, capacitance only, the amplifier's fingers joined), the routes
+between them from estimated wire loads, and the clock generator and the bias from their schematic
+netlists. The worst column is the worst of tt, ss_cold (ss, 1.62 V, 0 C), ss_hot (ss, 1.62 V,
+105 C), ff_cold (ff, 1.98 V, 0 C) and ff_hot (ff, 1.98 V, 105 C); the stress rows run every corner
+at 1.98 V and the long-track rows at 1.62 V. All four planted faults were caught in that run.
 
 | Row | Limit | Typical | Worst (corner) | Source | Status |
 |---|---|---|---|---|---|
-| sfdr | at least 66 dB | 108 dB | 96.67 dB (ss_cold) | transistors, extracted core | met |
-| switch_hd3 | at most -78 dBc | -130.9 dBc | -124.7 dBc (ss_cold) | transistors, extracted core | met |
-| settling | at most 0.05 % | 0.001283 % | 0.0112 % (ss_hot) | transistors, extracted core | met |
-| offset_sigma | at most 2 mV | 1.631 mV (sigma of 30 samples) | tt only | transistors, extracted core | met |
-| noise | at most 200 uV | 147.5 uV | 178.8 uV (ff_hot) | transistors, extracted core | met |
-| overstress (1.98 V) | at most 1 ns | 0.139 ns | 0.1722 ns (ss_cold vdd=1.98) | transistors, extracted core | met |
-| power | at most 3.6 mW | 3.155 mW | tt only | transistors, extracted core | met |
-| model_agreement | at most 3 dB | 0.8046 dB | tt only | model in Icarus and Verilator, against the transistors | met |
-| sfdr_stretch | at least 72 dB | 108 dB | tt only | transistors, extracted core | met (stretch, gates nothing) |
-| function_tt | 0.98 to 1.01 | 1.001 | tt only | transistors, extracted core | met |
-| function | 0.98 to 1.01 | 1.001 | 1.001 (ff_cold) | transistors, extracted core | met |
-| loop_stability | at least 60 deg | 74.99 deg | 72.54 deg (ff_hot) | transistors, extracted core | met |
-| cm_stability | at least 45 deg | 108.2 deg | 107.3 deg (ff_cold) | transistors, extracted core | met |
-| startup | at most 5 us | 0.395 us | 0.495 us (ff_hot) | transistors, extracted core | met |
+| sfdr | at least 66 dB | 106.2 dB | 94.8 dB (ss_cold) | transistors, extracted blocks | met |
+| switch_hd3 | at most -78 dBc | -130.5 dBc | -124.4 dBc (ss_cold) | transistors, extracted blocks | met |
+| settling | at most 0.05 % | 0.002167 % | 0.01145 % (ss_hot) | transistors, extracted blocks | met |
+| offset_sigma | at most 2 mV | 1.699 mV (sigma of 30 samples) | tt only | transistors, extracted blocks | met |
+| noise | at most 200 uV | 149.2 uV | 180.8 uV (ff_hot) | transistors, extracted blocks | met |
+| overstress (1.98 V) | at most 1 ns | 0.1451 ns | 0.1835 ns (ss_cold vdd=1.98) | transistors, extracted blocks | met |
+| power | at most 3.6 mW | 3.18 mW | tt only | transistors, extracted blocks | met |
+| model_agreement | at most 3 dB | 0.6044 dB | tt only | model in Icarus and Verilator, against the transistors | met |
+| sfdr_stretch | at least 72 dB | 106.2 dB | tt only | transistors, extracted blocks | met (stretch, gates nothing) |
+| function_tt | 0.98 to 1.01 | 1.001 | tt only | transistors, extracted blocks | met |
+| function | 0.98 to 1.01 | 1.001 | 1.001 (ff_cold) | transistors, extracted blocks | met |
+| loop_stability | at least 60 deg | 73.62 deg | 71.21 deg (ff_hot) | transistors, extracted blocks | met |
+| cm_stability | at least 45 deg | 105.6 deg | 104.6 deg (ff_cold) | transistors, extracted blocks | met |
+| startup | at most 5 us | 0.395 us | 0.495 us (ff_hot) | transistors, extracted blocks | met |
 | logic_bench | at most 0 | 0 | no corner (event-driven) | Icarus and Verilator | met |
 | logic_reset | at most 0 | 0 | no corner (event-driven) | Icarus | met |
 | logic_setup_slack | at least 0 ns | 9.39 ns | the figure is the worse of ss_100C_1v60 and ff_n40C_1v95 | OpenROAD | met |
 | logic_hold_slack | at least 0 ns | 0.1028 ns | the figure is the worse of ss_100C_1v60 and ff_n40C_1v95 | OpenROAD | met |
 | logic_route | at most 0 | 0 | no corner (routing) | OpenROAD | met |
-| headroom | at least 100 mV | 151.8 mV | 109.3 mV (ff_hot) | transistors, extracted core | met |
-| junction_forward (1.98 V) | at most 300 mV | 245.7 mV | 273.4 mV (ff_cold vdd=1.98) | transistors, extracted core | met |
-| amp_gain | at least 70 dB | 98.74 dB | 91.28 dB (ss_hot) | transistors, extracted core | met |
-| switch_hd3_model | at most -90 dBc | -130.7 dBc | -124.7 dBc (ss_hot) | model (HD3 equation on an ngspice Vth sweep of nfet_01v8) | met |
-| long_track_drive (1.62 V) | at least 1.11 V | 1.459 V | 1.257 V (ff_hot vdd=1.62) | transistors, extracted core | met |
-| long_hold_change (1.62 V) | at most 300 uV | 19.95 uV | 130.5 uV (ff_cold vdd=1.62) | transistors, extracted core | met |
-| fold_cm_stability | at least 45 deg | 110.5 deg | 108.1 deg (ff_hot) | transistors, schematic | met |
+| amp_gain | at least 70 dB | 97.5 dB | 90.89 dB (ss_hot) | transistors, extracted blocks | met |
+| junction_forward (1.98 V) | at most 300 mV | 249.9 mV | 278.7 mV (ff_cold vdd=1.98) | transistors, extracted blocks | met |
+| switch_hd3_model | at most -90 dBc | -130.9 dBc | -124.9 dBc (ss_hot) | model (HD3 equation on an ngspice Vth sweep of nfet_01v8) | met |
+| headroom | at least 100 mV | 152.4 mV | 109.5 mV (ff_hot) | transistors, extracted blocks | met |
+| long_track_drive (1.62 V) | at least 1.11 V | 1.457 V | 1.256 V (ff_hot vdd=1.62) | transistors, extracted blocks | met |
+| long_hold_change (1.62 V) | at most 300 uV | 41.6 uV | 120.2 uV (ss_cold vdd=1.62) | transistors, extracted blocks | met |
+| fold_cm_stability | at least 45 deg | 110.6 deg | 108.1 deg (ff_hot) | transistors, schematic | met |
 
 In the table above, the rows below the specification's are the project's own. `amp_gain` is the
 amplifier budget of the design review, `switch_hd3_model` is the sizing check of the switch from the
@@ -104,8 +103,9 @@ HD3 model, `junction_forward` is the largest forward bias of any bulk, well or d
 at 1.98 V, and `fold_cm_stability` is the phase margin of the amplifier's first-stage common-mode
 loop, `headroom` the smallest saturation margin of the biased devices in hold, and the two
 long-track rows judge forced track and a stopped clock at their stated limits.
-`model_agreement` compares the model's SFDR at 4.921875 MHz (108.11 dB in Icarus and Verilator)
-with the transistors' in the model bench's own run at reltol 1e-6 (108.91 dB). Rows not
+`model_agreement` compares the model's SFDR at 4.921875 MHz (105.88 dB in Icarus and Verilator)
+with the transistors' in the model bench's own run at reltol 1e-6 (106.48 dB, a third harmonic that
+falls by 16.3 dB at half scale). Rows not
 met and parts not built are listed, each with its reason, in `signoff/pending`, which CI prints.
 
 The drawn core (`make core`) holds both input switches with their boost capacitors, the two 1 pF
@@ -199,10 +199,11 @@ failed stands in `signoff/pending`.
   is an estimate from `.noise`: the sampled charge of the islands in track (or kT/(beta Cs) where
   that is larger, because the kit's nfet reads about 12 % under kT/C in triode), and the hold term
   at the output.
-- The `tran` bench runs at reltol 1e-5. At tt that reads 2.9 dB low: the figure converges at
-  114.6 dB (reltol 1e-6, and 114.8 dB at 1e-7), which is what the model bench compares with. At
-  ss_hot and ss_cold the 1e-5 figures are converged to within 0.2 dB (see the notes on transient
-  convergence and on what limits the held SFDR).
+- The `tran` bench runs at reltol 1e-5. At tt that reads 0.3 dB under the model bench's own run
+  at reltol 1e-6 (106.21 against 106.48 dB in the recorded run), the setting at which the tt figure
+  converges and which the model is compared with. At ss_hot and ss_cold the 1e-5 figures were
+  converged to within 0.2 dB on an earlier circuit (see the notes on transient convergence and on
+  what limits the held SFDR).
 - The routed controller adds 548 transistors to about 210 in the analog blocks, and makes each
   time step five times as costly. `track` and `startup`, where it acts, carry it. In `tran` it
   does not act (it holds TRK low through the record), and with it one `tran` run at tt took 75
@@ -210,15 +211,13 @@ failed stands in `signoff/pending`.
   `offset` and `stress` run the circuit without it, with TRK held low through 50 ohm as the
   controller holds it (see the controller note). This is a choice of the bench, not a pending
   row.
-- CI took 53 minutes of wall time and 330 CPU-minutes on 8 cores in the run of b5e965c, against
-  the 30 minutes that the specification aims at, while a corner sweep and a `tran` run shared the
-  machine at lower priority; alone, the run of 75e2765 took 43 minutes and 282 CPU-minutes. It is
-  bound by CPU: the model bench takes about 75 CPU-minutes (its four transistor pieces at reltol
-  1e-6), `tran` about 65 over five corners, `track`, `loop` and `startup` about 25 each, the 30
-  `offset` samples about 16 (estimates from single runs at tt timed outside CI). The `vth` bench
-  now runs the whole circuit for three short records (about 1.3 minutes a corner), and `headroom`
-  and `long_track` add well under a minute a corner. On a machine with two cores the same work
-  would take over two hours.
+- CI took 48 minutes of wall time and 342 CPU-minutes on 8 cores in the recorded run, on an
+  otherwise idle machine, against about 30 minutes aimed at (43 minutes and 282 CPU-minutes in the
+  run of 75e2765, before the hold stage was drawn). The note on CI time gives each bench's share:
+  the model bench and `tran`, more than half of it, cannot shrink without comparing the model with
+  the solver's error or judging the SFDR at fewer corners. signoff starts the benches in the order
+  of the specification's rows, so the model bench starts about 19 minutes in and, with `startup`,
+  ends the check. On a machine with two cores the same work would take over two hours.
 - The kit's standard-cell netlists give no junction areas; the netlist writer adds the estimate that
   the xschem symbols use. The controller's wiring is not extracted.
 - Four planted faults are caught in CI: the sampling p-wells tied to VSS (caught by `overstress`),
@@ -226,8 +225,8 @@ failed stands in `signoff/pending`.
   model's switch parameters and its SFDR, see the patch's note), the sampling p-well taps drawn onto
   the boost capacitors' p-wells (caught by `lvs`), and a controller whose READY count is not
   re-armed after a forced track (caught by the logic bench).
-- `model_agreement` is met at the fourth recorded attempt: the model reads 0.89 dB below the
-  transistors at tt. The model's sweep against frequency and its attempts are in the model note.
+- `model_agreement` is met at the fourth recorded attempt: the model reads 0.60 dB below the
+  transistors at tt in the recorded run. The model's sweep against frequency and its attempts are in the model note.
 - Forced track (TEST_TRACK) and a clock stopped low may last at most 500 us, and a clock stopped
   high at most 10 ms: nothing recharges the boost capacitors then, and leakage drains the gate
   drive. The `long_track` bench judges each mode at its limit at 1.62 V, where the drive has the

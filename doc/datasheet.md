@@ -37,40 +37,40 @@ Each input switch is a bootstrapped nfet_01v8 in an isolated p-well over a deep 
 
 ## Characteristics
 
-Every figure below comes from one run of `.ci/run` on commit b5e965c in 53 minutes, which ended SIGNOFF PASS. On a clean clone with an empty HOME, signoff run on signoff/core.toml and signoff/kea_hold.toml; make test took 53 minutes of wall time and 330 CPU-minutes (user and system) on 8 cores, beside make corners and a tran run at tt at lower priority; track and startup carry the routed controller, tran does not (see the controller note). Typical is tt. The worst is taken over the sign-off corners: tt (tt, 1.8 V, 27 C); ss_cold (ss, 1.62 V, 0 C, passives high); ss_hot (ss, 1.62 V, 105 C, passives high); ff_cold (ff, 1.98 V, 0 C, passives low); ff_hot (ff, 1.98 V, 105 C, passives low). A row limited to fewer corners says so.
+Every figure below comes from one run of `.ci/run` on commit 885af64 in 48 minutes, which ended SIGNOFF PASS. On a clean clone with an empty HOME on an otherwise idle machine, signoff run on every configuration in signoff/ (core, flipsw, ota, cmfb, kea_hold); make test took 48 minutes of wall time and 342 CPU-minutes (user) on 8 cores; track and startup carry the routed controller, tran does not (see the controller note). Typical is tt. The worst is taken over the sign-off corners: tt (tt, 1.8 V, 27 C); ss_cold (ss, 1.62 V, 0 C, passives high); ss_hot (ss, 1.62 V, 105 C, passives high); ff_cold (ff, 1.98 V, 0 C, passives low); ff_hot (ff, 1.98 V, 105 C, passives low). A row limited to fewer corners says so.
 
-In the source column, "extracted core" means the whole circuit with the drawn core (input switches, sampling capacitors, bottom-plate switches) simulated from its capacitance extraction and every other block from its schematic netlist with estimated wire loads.
+In the source column, "extracted blocks" means the whole circuit with the drawn core, flip switches, amplifier and CMFB simulated from their capacitance extraction, the routes between them from estimated wire loads, and the clock generator and the bias from their schematic netlists.
 
 | Row | Limit | Typical | Worst (corner) | Source | Status |
 |---|---|---|---|---|---|
-| sfdr | at least 66 dB | 108 dB | 96.67 dB (ss_cold) | transistors, extracted core | met |
-| switch_hd3 | at most -78 dBc | -130.9 dBc | -124.7 dBc (ss_cold) | transistors, extracted core | met |
-| settling | at most 0.05 % | 0.001283 % | 0.0112 % (ss_hot) | transistors, extracted core | met |
-| offset_sigma | at most 2 mV | 1.631 mV (sigma of 30 samples) | tt only | transistors, extracted core | met |
-| noise | at most 200 uV | 147.5 uV | 178.8 uV (ff_hot) | transistors, extracted core | met |
-| overstress (1.98 V) | at most 1 ns | 0.139 ns | 0.1722 ns (ss_cold vdd=1.98) | transistors, extracted core | met |
-| power | at most 3.6 mW | 3.155 mW | tt only | transistors, extracted core | met |
-| model_agreement | at most 3 dB | 0.8046 dB | tt only | model in Icarus and Verilator, against the transistors | met |
-| sfdr_stretch | at least 72 dB | 108 dB | tt only | transistors, extracted core | met (stretch, gates nothing) |
-| function_tt | 0.98 to 1.01 | 1.001 | tt only | transistors, extracted core | met |
-| function | 0.98 to 1.01 | 1.001 | 1.001 (ff_cold) | transistors, extracted core | met |
-| loop_stability | at least 60 deg | 74.99 deg | 72.54 deg (ff_hot) | transistors, extracted core | met |
-| cm_stability | at least 45 deg | 108.2 deg | 107.3 deg (ff_cold) | transistors, extracted core | met |
-| startup | at most 5 us | 0.395 us | 0.495 us (ff_hot) | transistors, extracted core | met |
+| sfdr | at least 66 dB | 106.2 dB | 94.8 dB (ss_cold) | transistors, extracted blocks | met |
+| switch_hd3 | at most -78 dBc | -130.5 dBc | -124.4 dBc (ss_cold) | transistors, extracted blocks | met |
+| settling | at most 0.05 % | 0.002167 % | 0.01145 % (ss_hot) | transistors, extracted blocks | met |
+| offset_sigma | at most 2 mV | 1.699 mV (sigma of 30 samples) | tt only | transistors, extracted blocks | met |
+| noise | at most 200 uV | 149.2 uV | 180.8 uV (ff_hot) | transistors, extracted blocks | met |
+| overstress (1.98 V) | at most 1 ns | 0.1451 ns | 0.1835 ns (ss_cold vdd=1.98) | transistors, extracted blocks | met |
+| power | at most 3.6 mW | 3.18 mW | tt only | transistors, extracted blocks | met |
+| model_agreement | at most 3 dB | 0.6044 dB | tt only | model in Icarus and Verilator, against the transistors | met |
+| sfdr_stretch | at least 72 dB | 106.2 dB | tt only | transistors, extracted blocks | met (stretch, gates nothing) |
+| function_tt | 0.98 to 1.01 | 1.001 | tt only | transistors, extracted blocks | met |
+| function | 0.98 to 1.01 | 1.001 | 1.001 (ff_cold) | transistors, extracted blocks | met |
+| loop_stability | at least 60 deg | 73.62 deg | 71.21 deg (ff_hot) | transistors, extracted blocks | met |
+| cm_stability | at least 45 deg | 105.6 deg | 104.6 deg (ff_cold) | transistors, extracted blocks | met |
+| startup | at most 5 us | 0.395 us | 0.495 us (ff_hot) | transistors, extracted blocks | met |
 | logic_bench | at most 0 | 0 | no corner (event-driven) | Icarus and Verilator | met |
 | logic_reset | at most 0 | 0 | no corner (event-driven) | Icarus | met |
 | logic_setup_slack | at least 0 ns | 9.39 ns | the figure is the worse of ss_100C_1v60 and ff_n40C_1v95 | OpenROAD | met |
 | logic_hold_slack | at least 0 ns | 0.1028 ns | the figure is the worse of ss_100C_1v60 and ff_n40C_1v95 | OpenROAD | met |
 | logic_route | at most 0 | 0 | no corner (routing) | OpenROAD | met |
-| headroom | at least 100 mV | 151.8 mV | 109.3 mV (ff_hot) | transistors, extracted core | met |
-| junction_forward (1.98 V) | at most 300 mV | 245.7 mV | 273.4 mV (ff_cold vdd=1.98) | transistors, extracted core | met |
-| amp_gain | at least 70 dB | 98.74 dB | 91.28 dB (ss_hot) | transistors, extracted core | met |
-| switch_hd3_model | at most -90 dBc | -130.7 dBc | -124.7 dBc (ss_hot) | model (HD3 equation on an ngspice Vth sweep of nfet_01v8) | met |
-| long_track_drive (1.62 V) | at least 1.11 V | 1.459 V | 1.257 V (ff_hot vdd=1.62) | transistors, extracted core | met |
-| long_hold_change (1.62 V) | at most 300 uV | 19.95 uV | 130.5 uV (ff_cold vdd=1.62) | transistors, extracted core | met |
-| fold_cm_stability | at least 45 deg | 110.5 deg | 108.1 deg (ff_hot) | transistors, schematic | met |
+| amp_gain | at least 70 dB | 97.5 dB | 90.89 dB (ss_hot) | transistors, extracted blocks | met |
+| junction_forward (1.98 V) | at most 300 mV | 249.9 mV | 278.7 mV (ff_cold vdd=1.98) | transistors, extracted blocks | met |
+| switch_hd3_model | at most -90 dBc | -130.9 dBc | -124.9 dBc (ss_hot) | model (HD3 equation on an ngspice Vth sweep of nfet_01v8) | met |
+| headroom | at least 100 mV | 152.4 mV | 109.5 mV (ff_hot) | transistors, extracted blocks | met |
+| long_track_drive (1.62 V) | at least 1.11 V | 1.457 V | 1.256 V (ff_hot vdd=1.62) | transistors, extracted blocks | met |
+| long_hold_change (1.62 V) | at most 300 uV | 41.6 uV | 120.2 uV (ss_cold vdd=1.62) | transistors, extracted blocks | met |
+| fold_cm_stability | at least 45 deg | 110.6 deg | 108.1 deg (ff_hot) | transistors, schematic | met |
 
-Input kick: when track begins, each sampling capacitor takes the difference between its held value and the input through the source, so the pin steps by at most 132 mV through 50 ohm, a peak of 2.64 mA, at ff_cold (105 mV at tt). When hold begins the pin steps by at most 94.1 mV (ff_cold). These figures come from Generated by python/run_figures.py from the tran runs of the clean-clone .ci/run of commit b5e965c (reltol 1e-5, extracted core), transistors with the extracted core.
+Input kick: when track begins, each sampling capacitor takes the difference between its held value and the input through the source, so the pin steps by at most 133 mV through 50 ohm, a peak of 2.66 mA, at ff_cold (106 mV at tt). When hold begins the pin steps by at most 89.9 mV (ff_cold). These figures come from the tran runs of the clean-clone .ci/run of commit 885af64 (reltol 1e-5, extracted blocks).
 
 Definitions:
 
@@ -93,19 +93,26 @@ Definitions:
 - `logic_setup_slack`: worst setup slack of the routed controller over the slow and fast corners. Judged at tt alone (the flow script times the slow and fast kit corners itself, with a 5% derate).
 - `logic_hold_slack`: worst hold slack of the routed controller over the slow and fast corners. Judged at tt alone (the flow script times the slow and fast kit corners itself, with a 5% derate).
 - `logic_route`: routing, DRC and antenna violations of the controller after the stock flow. Judged at tt alone (routing and its rule check are the same at every corner).
-- `headroom`: smallest Vds - Vdsat (Vsd - |Vdsat| for pfets) of every amplifier, CMFB and bias device whose role needs saturation, in hold with the outputs held at VCM +- 0.3 V.
-- `junction_forward`: largest forward bias of any bulk, well or deep n-well junction of a 1.8 V device or well diode, at a 1.98 V supply.
 - `amp_gain`: hold amplifier's low-frequency gain in its own feedback, worst of 0 and +-0.6 V differential held output.
+- `junction_forward`: largest forward bias of any bulk, well or deep n-well junction of a 1.8 V device or well diode, at a 1.98 V supply.
 - `switch_hd3_model`: switch HD3 predicted by the closed-form model from the fitted Vth curve, p-well following the source.
+- `headroom`: smallest Vds - Vdsat (Vsd - |Vdsat| for pfets) of every amplifier, CMFB and bias device whose role needs saturation, in hold with the outputs held at VCM +- 0.3 V.
 - `long_track_drive`: input switch's gate drive after the longest forced track or CLK stopped low, DC input at VCM + 0.3 V, at least VDD - (VCM - 0.3 V) so that the gate still follows a full-scale input at its lowest.
 - `long_hold_change`: held differential output's change from 40 ns after hold begins to the end of the longest stop of CLK high, 0.05 % of 0.6 V.
 - `fold_cm_stability`: phase margin of the hold amplifier's first-stage common-mode loop (sense devices on XA and XB), in hold with its loads.
 
 ## Power and area
 
-Power at tt is 3.155 mW against the specification's at most 3.6 mW, with the 10 uA bias current included.
+Power at tt is 3.18 mW against the specification's at most 3.6 mW, with the 10 uA bias current included.
 
-The drawn core (kea_hold_core) covers 6780 um2 as measured in the recorded run. The rest of the circuit is not drawn yet.
+Areas of the drawn blocks, as signoff measures them in the recorded run. The clock generator and the bias are not drawn yet, and the routes between blocks are not drawn.
+
+| Block | Content | Area (um2) |
+|---|---|---|
+| `kea_hold_core` | the input switches, sampling capacitors and bottom-plate switches | 6780 |
+| `flipsw` | the flip switches and the output short | 5028 |
+| `ota` | the hold amplifier | 32697 |
+| `cmfb` | the switched-capacitor common-mode feedback | 1911 |
 
 ## Planted faults
 
@@ -116,7 +123,7 @@ Each fault is a patch that signoff applies to a copy of the project. The check t
 | `core_pw_tap_on_pwb` | core | The guard ring of the sampling nfet M1, which is the tap of its isolated p-well PW, is tied to the boost capacitor's p-well PWB in both halves. LVS must report PW and PWB shorted. | LVS | caught |
 | `pwell_to_vss` | kea_hold | The sampling switches' p-wells are tied to VSS one level above the drawn core, as they would be without the bulk switch that makes them follow the input. The boosted gate of each sampling nfet then stands its full level against a grounded bulk for the whole track phase, and the bulk switches, still drawn in the core, now also pull the inputs toward VSS while they conduct. | row overstress (at most 1 ns) | caught |
 | `ctrl_ready_not_rearmed` | kea_hold | The READY count of kea_hold_ctrl is cleared by reset only, not by a forced track. Once the count has run out after reset, READY returns on the same falling edge of CLK as TRK falls at the end of TEST_TRACK, without waiting the start-up count again. | row logic_bench (at most 0) | caught |
-| `boost_cap_half` | kea_hold | The boost capacitor C1 of both input switches is drawn at 19.8 um square, half of its 1.57 pF, in the schematic and in the core's layout alike, as if sized against the gate alone. The switch's gate drive falls and the gate takes a larger share of the boost charge. At tt the model bench then reads Cboost 0.80 pF instead of 1.58 pF, a quiescent Vgs of 1.509 V instead of 1.648 V, and a share of 0.099 instead of 0.048, and the model's SFDR at 4.921875 MHz falls from 113.6 dB to 106.5 dB (the transistors in the bench's pieces: 114.6 dB to 107.3 dB). The junction_forward row reads 400.9 mV at ff_cold and 1.98 V. | row junction_forward (at most 300 mV) | caught |
+| `boost_cap_half` | kea_hold | The boost capacitor C1 of every bootstrapped switch (both input switches and both flip switches, which share the bootsw cell) is drawn at 19.8 um square, half of its 1.57 pF, in the schematic and in the layout alike, as if sized against the gate alone. The switch's gate drive falls and the gate takes a larger share of the boost charge. On the circuit before the flip switches were drawn, the model bench at tt read Cboost 0.80 pF instead of 1.58 pF, a quiescent Vgs of 1.509 V instead of 1.648 V and a share of 0.099 instead of 0.048, and the model's SFDR at 4.921875 MHz fell from 113.6 dB to 106.5 dB (the transistors in the bench's pieces: 114.6 dB to 107.3 dB), with junction_forward at 400.9 mV at ff_cold and 1.98 V. With the flip switches drawn, junction_forward reads 386.7 mV at tt and 1.98 V. | row junction_forward (at most 300 mV) | caught |
 
 ## Not met
 
@@ -124,17 +131,17 @@ Every row not met yet and every part not built stands in the pending list with i
 
 | Item | Reason |
 |---|---|
-| `headroom_full_box` | make corners reads 97.8 mV at sf, 1.62 V, 0 C (bias mirrors M11 and M15, PCAS following only the pfet) against the project's 100 mV; every other point of the box and every sign-off corner keeps at least 101.7 mV |
+| `headroom_full_box` | make corners reads 97.65 mV at sf, 1.62 V, 0 C on the drawn hold stage (97.8 mV on the schematic one; bias mirrors M11 and M15, PCAS following only the pfet) against the project's 100 mV; every other point of the box and every sign-off corner keeps at least 101.6 mV |
 
 ## Corner sweep
 
-The corner sweep ran `make corners BENCHES="noise step headroom"` on commit 4afecff in 14 minutes, over the 35 corners that its record names with every figure at each.
+The corner sweep ran `make corners BENCHES="noise step headroom"` on commit e73a576 in 50 minutes, over the 35 corners that its record names with every figure at each.
 
 | Row | Limit | Worst (corner) | Result |
 |---|---|---|---|
-| settling | at most 0.05 % | 0.01512 (fs_1v62_0c) | met at all 35 corners |
-| noise | at most 200 uV | 178.8 (ff_hot) | met at all 35 corners |
-| headroom | at least 100 mV | 97.78 (sf_1v62_0c) | missed at sf_1v62_0c |
+| settling | at most 0.05 % | 0.02483 (fs_1v62_105c) | met at all 35 corners |
+| noise | at most 200 uV | 180.8 (ff_hot) | met at all 35 corners |
+| headroom | at least 100 mV | 97.65 (sf_1v62_0c) | missed at sf_1v62_0c |
 
 ## Mismatch
 
@@ -187,7 +194,7 @@ The real-number model runs the SFDR sweep in Icarus and Verilator. Transistor po
 
 ## Waveforms
 
-The spectrum, the step and the loop gain come from `signoff sim signoff/kea_hold.toml tran step loop --corner tt` on commit aba0de1, transistors with the extracted core at tt, which `make datasheet` runs before it draws them.
+The spectrum, the step and the loop gain come from `.ci/run (signoff run signoff/kea_hold.toml)` on commit 885af64, transistors with the extracted blocks at tt.
 
 ![Held output spectrum at tt](datasheet_spectrum.png)
 
@@ -195,10 +202,16 @@ The spectrum, the step and the loop gain come from `signoff sim signoff/kea_hold
 
 ![Hold-loop gain at tt](datasheet_loop.png)
 
-The drawn core, from `make core`:
+The drawn blocks, from `make core`, `make flipsw`, `make ota` and `make cmfb`:
 
-![The drawn core](kea_hold_core.png)
+![kea_hold_core, the input switches, sampling capacitors and bottom-plate switches](kea_hold_core.png)
+
+![flipsw, the flip switches and the output short](flipsw.png)
+
+![ota, the hold amplifier](ota.png)
+
+![cmfb, the switched-capacitor common-mode feedback](cmfb.png)
 
 ---
 
-Generated by `make datasheet` (`python/datasheet.py`) from `doc/runs/kea_hold_values.csv`, `doc/runs/kea_hold_run.txt`, `doc/runs/sfdr_sweep.csv`, `doc/runs/kea_hold_kick.csv`, `signoff/pending`, `doc/corners.rst`, `doc/mismatch.rst`, `signoff/kea_hold.toml`, `signoff/core.toml`, with the plots of `python/datasheet_plots.py`.
+Generated by `make datasheet` (`python/datasheet.py`) from `doc/runs/kea_hold_values.csv`, `doc/runs/kea_hold_run.txt`, `doc/runs/sfdr_sweep.csv`, `doc/runs/kea_hold_kick.csv`, `signoff/pending`, `doc/corners.rst`, `doc/mismatch.rst`, `signoff/kea_hold.toml`, `signoff/cmfb.toml`, `signoff/core.toml`, `signoff/flipsw.toml`, `signoff/ota.toml`, with the plots of `python/datasheet_plots.py`.
