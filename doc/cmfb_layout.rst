@@ -213,8 +213,10 @@ The change is within the spread of the machine.
 Not done
 --------
 
-- The whole-circuit benches ran at tt only. ``signoff run`` on ``signoff/kea_hold.toml`` with the
-  extracted CMFB, and the corner and mismatch sweeps, were not run.
+- This note's whole-circuit figures are at tt. ``signoff run`` on ``signoff/kea_hold.toml`` with
+  the whole hold stage drawn ran in the recorded CI run of 885af64 (see the README), and
+  ``noise``, ``step`` and ``headroom`` over the whole box in the corner sweep; ``startup`` and
+  ``loop`` over the box and ``make mc`` were not run with the drawn CMFB.
 - The capacitors have no dummies, and the block was not simulated with mismatch.
 - The routes between the CMFB and the amplifier and the outputs stay estimates
   (``cwcmc`` and ``cwoutp``, ``cwoutn``), because nothing draws them yet.

@@ -207,10 +207,11 @@ loop bench's cost as unchanged to within the spread of the machine.
 What was not done
 -----------------
 
-- The whole-circuit benches ran at tt only (``long_track`` at 1.62 V), and ``stress`` also at
-  ff_cold. ``tran``, ``track``, ``startup``, ``vth``, ``model`` and ``ota_cm`` were not rerun with
-  the extracted block, nor were the corner sweeps or a whole ``signoff run`` of
-  ``signoff/kea_hold.toml``.
+- This note's whole-circuit figures are at tt (``long_track`` at 1.62 V, ``stress`` also at
+  ff_cold). Every bench at every sign-off corner ran with the whole hold stage drawn in the
+  recorded CI run of 885af64 (``junction_forward`` worst 278.7 mV at ff_cold, see the README), and
+  ``noise``, ``step`` and ``headroom`` over the whole box in the corner sweep; ``stress`` over the
+  box and ``make mc`` were not run with it.
 - Resistance was not extracted (``parasitics = "c"``), as for the core.
 - The area between the two C1 above the output short is empty. The block's outline is set by the
   boost capacitors, which must cover the gap between M8 and M4 that their lower plates drop

@@ -321,10 +321,10 @@ on their layout).
 Not done
 --------
 
-- The whole circuit was run with the extracted amplifier at tt only, and only ``loop``, ``step``,
-  ``noise``, ``headroom``, ``offset`` and ``ota_cm``. ``tran``, ``track``, ``stress``,
-  ``startup``, ``long_track``, ``vth`` and the model bench were not run with it, nor any corner
-  but tt, nor ``make corners`` or ``make mc``.
+- Every bench at every sign-off corner ran with the drawn hold stage in the recorded CI run of
+  885af64, and ``noise``, ``step`` and ``headroom`` over the whole box (see the README and the
+  corner sweep). ``make mc`` was not run with it, and ``loop``, ``ota_cm`` and ``startup`` were not
+  run over the box.
 - No planted fault aims at the amplifier's layout.
 - The capacitors were not resized for Magic's plate capacitance. Sides of 54.02 um for C1, C2 and
   53.63 um for C3, C4 would bring them back to what the schematic simulated with its estimates

@@ -133,7 +133,27 @@ Every bench of the whole circuit simulates these blocks from their extraction (c
 The amplifier's 213 fingers would each be a device in signoff's extraction, which made every
 bench two to three and a half times as slow, so the benches take its own flat extraction with the
 parallel fingers joined into one device each (`python/merge_fingers.py`; see the note on CI time).
-The notes on each block's layout give what the extraction moved.
+The notes on each block's layout give what the extraction moved at tt. Over the sign-off corners,
+the CI run of 3806734 (the hold stage from its schematics, with estimated wire loads) against the
+recorded run of 885af64 (drawn and extracted) reads, worst corner first:
+
+| Row | Schematic hold stage | Drawn hold stage |
+|---|---|---|
+| sfdr | 96.67 dB (ss_cold), 105.64 dB (ss_hot) | 94.80 dB (ss_cold), 101.43 dB (ss_hot) |
+| settling | 0.0112 % (ss_hot) | 0.0115 % (ss_hot) |
+| noise | 178.8 uV (ff_hot) | 180.8 uV (ff_hot) |
+| offset_sigma | 1.631 mV | 1.699 mV |
+| loop_stability | 72.65 deg (ff_hot) | 71.21 deg (ff_hot) |
+| cm_stability | 106.33 deg (ff_cold) | 104.56 deg (ff_cold) |
+| amp_gain | 91.80 dB (ss_hot) | 90.89 dB (ss_hot) |
+| junction_forward | 273.4 mV (ff_cold) | 278.7 mV (ff_cold) |
+| overstress | 0.172 ns (ss_cold) | 0.184 ns (ss_cold) |
+| long_hold_change | 130.5 uV (ff_cold) | 120.2 uV (ss_cold) |
+
+The SFDR falls most at the slow corners (4.2 dB at ss_hot). With its extracted wiring the
+amplifier has a 5 % lower unity-gain frequency and about 1 dB less gain, and the model bench's
+static cubic of the whole loop grew from -4.1e-5 to -5.5e-5 at tt; which of these sets the drop
+was not separated.
 
 ![The drawn amplifier](doc/ota.png)
 ![The drawn CMFB](doc/cmfb.png)
