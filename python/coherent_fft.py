@@ -75,25 +75,31 @@ def sample_at(times, values, instants):
     return np.interp(instants, times, values)
 
 
-def read_wrdata(path, columns):
-    """Read ngspice wrdata output: pairs of (time, value) columns, columns values per row."""
+def read_table(path, width, what):
+    """The numbers of an ngspice wrdata file with width fields a row, as an array of finite values."""
     rows = []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             fields = line.split()
             if not fields:
                 continue
-            if len(fields) != 2 * columns:
-                raise RecordError(f"{path}:{number}: {len(fields)} fields, expected {2 * columns}")
+            if len(fields) != width:
+                raise RecordError(f"{path}:{number}: {len(fields)} fields, expected {width}")
             try:
                 rows.append([float(field) for field in fields])
             except ValueError:
                 raise RecordError(f"{path}:{number}: unparsed line") from None
     if len(rows) < 2:
-        raise RecordError(f"{path} holds no waveform")
+        raise RecordError(f"{path} holds no {what}")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise RecordError(f"{path} holds a value that is not a finite number")
+    return data
+
+
+def read_wrdata(path, columns):
+    """Read ngspice wrdata output: pairs of (time, value) columns, columns values per row."""
+    data = read_table(path, 2 * columns, "waveform")
     time = data[:, 0]
     if np.any(np.diff(time) < 0):
         raise RecordError(f"{path}: time does not increase")

@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from coherent_fft import RecordError
+from coherent_fft import RecordError, read_table
 
 COLUMNS = ("va_p", "va_n", "vb_p", "vb_n", "iab_p", "iab_n", "ibnet_p", "ibnet_n",
            "top_p", "top_n", "bot_p", "bot_n")
@@ -16,23 +16,7 @@ FLIP_HZ = 100e6
 
 def read_ac(path, columns=COLUMNS):
     """ngspice wrdata of complex vectors: (frequency, real, imaginary) per vector, per row."""
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 3 * len(columns):
-                raise RecordError(f"{path}:{number}: {len(fields)} fields, expected {3 * len(columns)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise RecordError(f"{path}:{number}: unparsed line") from None
-    if len(rows) < 2:
-        raise RecordError(f"{path} holds no sweep")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise RecordError(f"{path} holds a value that is not a finite number")
+    data = read_table(path, 3 * len(columns), "sweep")
     frequency = data[:, 0]
     if np.any(data[:, 0::3] != frequency[:, None]) or np.any(np.diff(frequency) <= 0):
         raise RecordError(f"{path}: the frequency columns disagree or do not increase")
