@@ -44,55 +44,30 @@ build/joined/%.spice: build/layout/%.gds layout/extract_flat.tcl python/merge_fi
 	@test -s build/joined/$*/$*.flat.spice || { tail -n 20 build/joined/$*/magic.log; echo "magic wrote no flat netlist of $*"; exit 1; }
 	python3 python/merge_fingers.py build/joined/$*/$*.flat.spice $@
 
-# DRAWN FLIP SWITCHES
-.PHONY: flipsw flipsw-plot
+# DRAWN HOLD STAGE
+# Each block's script runs in a folder of its own, because a script clears the .mag and .gds files
+# where it runs. The flip switches share the core's bootstrapped-switch procedures.
+.PHONY: flipsw flipsw-plot ota ota-plot cmfb cmfb-plot
 flipsw: build/layout/flipsw.gds build/netlist/flipsw.spice
+ota: build/layout/ota.gds build/netlist/ota.spice build/joined/ota.spice
+cmfb: build/layout/cmfb.gds build/netlist/cmfb.spice
+flipsw-plot: doc/flipsw.png
+ota-plot: doc/ota.png
+cmfb-plot: doc/cmfb.png
 
-build/layout/flipsw.gds: layout/flipsw.tcl layout/bootsw.tcl
-	@mkdir -p $(dir $@)flipsw
-	cd $(dir $@)flipsw && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null
-	@test -s $(dir $@)flipsw/flipsw.gds || { echo "magic wrote no flipsw.gds"; exit 1; }
-	cp $(dir $@)flipsw/flipsw.gds $@
+build/layout/flipsw.gds: layout/bootsw.tcl
+build/layout/cmfb.gds: | build/layout/kea_hold_core.gds
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null
+	@test -s build/layout/$*/$*.gds || { echo "magic wrote no $*.gds"; exit 1; }
+	cp build/layout/$*/$*.gds $@
 
 build/netlist/flipsw.spice: spice/flipsw.spice build/netlist/bootsw.spice build/netlist/shortsw.spice
 	cat $^ > $@
 
-flipsw-plot: doc/flipsw.png
-
-doc/flipsw.png: build/layout/flipsw.gds layout/plot_core.py
-	$(PYTHON_EXE) layout/plot_core.py $< $@
-
-# DRAWN HOLD AMPLIFIER
-# The script runs in a folder of its own, because it clears the .mag and .gds files where it runs.
-.PHONY: ota ota-plot
-ota: build/layout/ota.gds build/netlist/ota.spice build/joined/ota.spice
-
-build/layout/ota.gds: layout/ota.tcl
-	@mkdir -p build/layout/ota
-	cd build/layout/ota && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null
-	@test -s build/layout/ota/ota.gds || { echo "magic wrote no ota.gds"; exit 1; }
-	cp build/layout/ota/ota.gds $@
-
-ota-plot: doc/ota.png
-
-doc/ota.png: build/layout/ota.gds layout/plot_core.py
-	$(PYTHON_EXE) layout/plot_core.py $< $@
-
-# DRAWN CMFB
-# Magic runs in a folder of its own. The core's script clears every GDS in build/layout, so the
-# core is drawn first.
-.PHONY: cmfb cmfb-plot
-cmfb: build/layout/cmfb.gds build/netlist/cmfb.spice
-
-build/layout/cmfb.gds: layout/cmfb.tcl | build/layout/kea_hold_core.gds
-	@mkdir -p build/layout/cmfb
-	cd build/layout/cmfb && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null
-	@test -s build/layout/cmfb/cmfb.gds || { echo "magic wrote no cmfb.gds"; exit 1; }
-	cp build/layout/cmfb/cmfb.gds $@
-
-cmfb-plot: doc/cmfb.png
-
-doc/cmfb.png: build/layout/cmfb.gds layout/plot_core.py
+doc/flipsw.png doc/ota.png doc/cmfb.png: doc/%.png: build/layout/%.gds layout/plot_core.py
 	$(PYTHON_EXE) layout/plot_core.py $< $@
 
 # CONTROLLER
@@ -146,7 +121,7 @@ signoff: netlist core flipsw ota cmfb flow
 # xschem writes the netlists one at a time.
 test:
 	$(MAKE) netlist
-	$(MAKE) -j 3 --output-sync=target pytest core flipsw ota flow
+	$(MAKE) -j 3 --output-sync=target pytest core flipsw ota cmfb flow
 	$(MAKE) signoff
 
 # CORNER AND MISMATCH SWEEPS
