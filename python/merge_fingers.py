@@ -31,8 +31,6 @@ def logical_lines(text):
 
 def parse_device(number, line):
     words = line.split()
-    if len(words) < 6:
-        raise NetlistError(f"line {number}: a transistor needs four nets, a model and its sizes")
     name, drain, gate, source, bulk, model = words[:6]
     values = {}
     for word in words[6:]:
