@@ -121,7 +121,7 @@ extracted core, against the specification's -78 dBc.
 The hold stage is drawn too, each block by its own Magic script in `layout/` and signed off on
 its own by a configuration of kind analog in `signoff/` (DRC clean in both decks, matched by LVS,
 one row on the block alone at tt, ss_hot and ff_cold, on its extraction). The figures are from
-`signoff run signoff/BLOCK.toml` on the commit that merged the three blocks.
+the block's `signoff run signoff/BLOCK.toml` in the recorded CI run of 885af64, extracted layout.
 
 | Block | Drawn as | Size (um) | Area (um2) | Own row | tt / ss_hot / ff_cold |
 |---|---|---|---|---|---|
