@@ -31,11 +31,11 @@ kit cells is simulated at transistor level in the ``track`` and ``startup`` benc
 We move TRK and READY on the falling edge of CLK, so that neither changes in a hold phase and
 ``clkgen``, which takes TRK only while CLK is low, sees it half a period early. The count advances on
 each rising edge with TRK low and is cleared by reset and by TRK. READY rises after 16 cycles. The
-worst start-up that ``startup`` measures is 0.495 us (five cycles, ff_hot) in the CI run that the
-README names and 0.595 us (six cycles) at the crossed corners, so the count is at least 2.7 times
-as long, and ``ready_margin_us`` reads at least 1.41 us at the sign-off corners. When
-TEST_TRACK ends, READY therefore stays low until the full count has run again. The design holds 11
-flops.
+worst start-up that ``startup`` measures after its 1 us supply ramp is 0.495 us (five cycles,
+ff_hot) in the CI run that the README names and 0.595 us (six cycles) at the crossed corners, so
+the count is at least 2.7 times as long, and ``ready_margin_us`` reads at least 1.41 us at the
+sign-off corners. When TEST_TRACK ends, READY therefore stays low until the full count has run
+again. The design holds 11 flops.
 
 TEST_TRACK may be held for at most 500 us at a time. In forced track nothing recharges the boost
 capacitors of the input switches, and their gate drive falls with leakage (see the note on long

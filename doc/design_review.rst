@@ -6,8 +6,9 @@ specification alone. A second reading of the plan added three cases (C1 to C3), 
 first whole circuit, from its netlists, a rerun of ``tran`` with the plate and phase nodes saved and
 a whole CI run, added R1 to R7. A review of the whole landed circuit (its netlists, the bias and
 bootstrap simulated at the sign-off corners, long forced-track runs, the held spectrum at ss_cold at
-reltol 1e-6 and ``make typ`` run as a new user would) added R8 to R14. Each finding below changed
-the design or its benches. None eases a limit. The last column names the bench and the figure that show the fix holding, with the corners
+reltol 1e-6 and ``make typ`` run as a new user would) added R8 to R14. Runs of power-up and of a
+long clock stop on the whole circuit added R15. Each finding below changed the design, its benches
+or its stated conditions. None eases a limit. The last column names the bench and the figure that show the fix holding, with the corners
 at which the sign-off runs it.
 
 .. list-table::
@@ -88,9 +89,9 @@ at which the sign-off runs it.
    * - L4
      - READY after a fixed count was not tied to the measured start-up.
      - Medium
-     - READY rises 16 cycles after reset is released, at least 2.7 times the worst start-up (5
-       cycles, 0.495 us at ff_hot, in the CI run that the README names; 6 cycles at the crossed
-       corners).
+     - READY rises 16 cycles after reset is released, at least 2.7 times the worst start-up after a
+       1 us supply ramp (5 cycles, 0.495 us at ff_hot, in the CI run that the README names; 6 cycles
+       at the crossed corners).
      - ``startup``: ``settle_us``, ``ready_us`` and ``ready_margin_us`` (READY time less settle
        time) at every corner with the routed controller; ``logic``: ``failures``.
    * - C1
@@ -261,6 +262,12 @@ at which the sign-off runs it.
        is built, and prints the odd bin that it snaps to. ``tran`` prints the input frequency that it
        ran as ``fin_hz``.
      - ``python/tests/test_input_bin.py``; ``tran``: ``fin_hz`` at every corner.
+   * - R15
+     - The CLK stop, start-up and ``junction_forward`` figures hold only for a clock started within
+       500 us, a 1 us supply ramp and steady operation.
+     - Low
+     - The datasheet states each condition.
+     - ``startup``: ``settle_us``; ``stress``: ``forward_mv``.
 
 Review of the changed blocks
 ----------------------------

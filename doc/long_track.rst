@@ -29,7 +29,7 @@ Limits
      - ``long_track_drive``
    * - CLK stopped low
      - 500 us
-     - discard the first sample after CLK restarts
+     - outside the stated use (see the datasheet, pin CLK)
      - ``long_track_drive``
    * - CLK stopped high
      - 10 ms

@@ -44,8 +44,11 @@ PINS = (
     ("IBIAS", "input", "analog", "Bias current, 10 uA into the pin, for the amplifier and the "
      "bottom-plate reference."),
     ("CLK", "input", "digital, CLK", "Sampling clock, 10 MHz. Low tracks and high holds. The sample "
-     "is taken just after the rising edge by the early phase. It may stop low for at most 500 us "
-     "(the first sample after a longer stop is to be discarded) and high for at most 10 ms."),
+     "is taken just after the rising edge by the early phase. It may stop high for at most 10 ms "
+     "and low for at most 500 us. CLK must start within 500 us of the supply reaching its value. "
+     "A longer stop low, or a later start, is outside the stated use: the output common mode "
+     "drifts toward VDD, and the first hold phases after the clock returns overstress the flip "
+     "switches at 1.98 V."),
     ("RST_N", "input", "digital, CLK", "Controller reset, active low. Asserted asynchronously, "
      "released on CLK. READY stays low after reset until the start-up count ends."),
     ("TEST_TRACK", "input", "digital, CLK", "Forces track while asserted (synchronised to CLK), for "
@@ -83,6 +86,11 @@ NO_CORNER = {
     "logic_setup_slack": "the figure is the worse of ss_100C_1v60 and ff_n40C_1v95",
     "logic_hold_slack": "the figure is the worse of ss_100C_1v60 and ff_n40C_1v95",
     "logic_route": "no corner (routing)",
+}
+# Conditions of a locked row's figure, stated after its definition
+DEFINITION_NOTES = {
+    "startup": "The figures are for a 1 us supply ramp, with the common mode read 45 ns into each "
+               "hold. A faster ramp takes longer.",
 }
 WHOLE_CIRCUIT = re.compile(r"(?im)^\s*x\S*\s.*\bkea_hold(?:_break|_open)?\s*$")
 
@@ -546,6 +554,7 @@ def write_datasheet(args):
     out += ["", "Definitions:", ""]
     out += [f"- `{row['name']}`: {row.get('about', 'no definition given')}."
             + (f" Judged at {', '.join(row['corners'])} alone ({row['reason']})." if row.get("corners") else "")
+            + (f" {DEFINITION_NOTES[row['name']]}" if row["name"] in DEFINITION_NOTES else "")
             for row in rows]
 
     out += ["", "## Power and area", ""]

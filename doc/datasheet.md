@@ -17,7 +17,7 @@ Each input switch is a bootstrapped nfet_01v8 in an isolated p-well over a deep 
 | OUTN | output | analog | Negative held output. |
 | VCM | input | analog | Common-mode reference, VDD/2. Sets the input and output common mode. |
 | IBIAS | input | analog | Bias current, 10 uA into the pin, for the amplifier and the bottom-plate reference. |
-| CLK | input | digital, CLK | Sampling clock, 10 MHz. Low tracks and high holds. The sample is taken just after the rising edge by the early phase. It may stop low for at most 500 us (the first sample after a longer stop is to be discarded) and high for at most 10 ms. |
+| CLK | input | digital, CLK | Sampling clock, 10 MHz. Low tracks and high holds. The sample is taken just after the rising edge by the early phase. It may stop high for at most 10 ms and low for at most 500 us. CLK must start within 500 us of the supply reaching its value. A longer stop low, or a later start, is outside the stated use: the output common mode drifts toward VDD, and the first hold phases after the clock returns overstress the flip switches at 1.98 V. |
 | RST_N | input | digital, CLK | Controller reset, active low. Asserted asynchronously, released on CLK. READY stays low after reset until the start-up count ends. |
 | TEST_TRACK | input | digital, CLK | Forces track while asserted (synchronised to CLK), for at most 500 us at a time. READY drops, and the start-up count runs again when it is released; the first hold after it recharges the boost capacitors. |
 | READY | output | digital, CLK | High once the output common mode has settled after reset or after a forced track. |
@@ -87,14 +87,14 @@ Definitions:
 - `function`: the same signed gain, at every corner.
 - `loop_stability`: phase margin of the hold amplifier's differential loop, flip-around feedback and output load.
 - `cm_stability`: phase margin of the common-mode feedback loop in hold.
-- `startup`: from the supply reaching its value, time until the output common mode stays within 10 mV of VCM.
+- `startup`: from the supply reaching its value, time until the output common mode stays within 10 mV of VCM. The figures are for a 1 us supply ramp, with the common mode read 45 ns into each hold. A faster ramp takes longer.
 - `logic_bench`: failed checks of the controller's self-checking bench around the real-number model. Judged at tt alone (the logic's self-checking bench runs in Icarus and Verilator, where no process corner applies).
 - `logic_reset`: controller outputs that are unknown after reset, in Icarus. Judged at tt alone (the reset test runs in Icarus, where no process corner applies).
 - `logic_setup_slack`: worst setup slack of the routed controller over the slow and fast corners. Judged at tt alone (the flow script times the slow and fast kit corners itself, with a 5% derate).
 - `logic_hold_slack`: worst hold slack of the routed controller over the slow and fast corners. Judged at tt alone (the flow script times the slow and fast kit corners itself, with a 5% derate).
 - `logic_route`: routing, DRC and antenna violations of the controller after the stock flow. Judged at tt alone (routing and its rule check are the same at every corner).
 - `amp_gain`: hold amplifier's low-frequency gain in its own feedback, worst of 0 and +-0.6 V differential held output.
-- `junction_forward`: largest forward bias of any bulk, well or deep n-well junction of a 1.8 V device or well diode, at a 1.98 V supply.
+- `junction_forward`: largest forward bias of any bulk, well or deep n-well junction of a 1.8 V device or well diode, at a 1.98 V supply, in steady operation. In the first hold phases after power-up the drain junction of the recharge pfet conducts until the boost capacitor has charged.
 - `switch_hd3_model`: switch HD3 predicted by the closed-form model from the fitted Vth curve, p-well following the source.
 - `headroom`: smallest Vds - Vdsat (Vsd - |Vdsat| for pfets) of every amplifier, CMFB and bias device whose role needs saturation, in hold with the outputs held at VCM +- 0.3 V.
 - `long_track_drive`: input switch's gate drive after the longest forced track or CLK stopped low, DC input at VCM + 0.3 V, at least VDD - (VCM - 0.3 V) so that the gate still follows a full-scale input at its lowest.
