@@ -263,11 +263,12 @@ at which the sign-off runs it.
        ran as ``fin_hz``.
      - ``python/tests/test_input_bin.py``; ``tran``: ``fin_hz`` at every corner.
    * - R15
-     - The CLK stop, start-up and ``junction_forward`` figures hold only for a clock started within
-       500 us, a 1 us supply ramp and steady operation.
+     - The CLK limits, start-up and ``junction_forward`` figures assumed a clock started promptly, a
+       1 us supply ramp and steady operation.
      - Low
      - The datasheet states each condition.
-     - ``startup``: ``settle_us``; ``stress``: ``forward_mv``.
+     - ``startup``: ``settle_us``; ``stress``: ``forward_mv``. No bench runs a late clock or a fast
+       ramp.
 
 Review of the changed blocks
 ----------------------------

@@ -30,9 +30,9 @@ A small controller, `kea_hold_ctrl` (synthesisable SystemVerilog, routed by the 
 flow), turns TEST_TRACK into the forced-track request TRK and raises READY 16 cycles after reset or
 after a forced track, 3.2 times the worst start-up that the `startup` bench measures at the
 sign-off corners after its 1 us supply ramp. Its routed netlist of kit cells is simulated at
-transistor level in the `track` and `startup` benches, where it acts. In `tran` it only holds TRK low, and it made a run take 75
-minutes of one core instead of 14.5 for the same SFDR to within 0.2 dB, so `tran` runs without it;
-the controller note gives that measurement.
+transistor level in the `track` and `startup` benches, where it acts. In `tran` it only holds TRK
+low, and it made a run take 75 minutes of one core instead of 14.5 for the same SFDR to within
+0.2 dB, so `tran` runs without it; the controller note gives that measurement.
 The datasheet (`doc/datasheet.md`) lists the pins, the operating conditions and every row.
 
 ## First run
@@ -101,8 +101,8 @@ In the table above, the rows below the specification's are the project's own. `a
 amplifier budget of the design review, `switch_hd3_model` is the sizing check of the switch from the
 HD3 model, `junction_forward` is the largest forward bias of any bulk, well or deep n-well junction
 at 1.98 V in steady operation, and `fold_cm_stability` is the phase margin of the amplifier's
-first-stage common-mode loop, `headroom` the smallest saturation margin of the biased devices in hold, and the two
-long-track rows judge forced track and a stopped clock at their stated limits.
+first-stage common-mode loop, `headroom` the smallest saturation margin of the biased devices in
+hold, and the two long-track rows judge forced track and a stopped clock at their stated limits.
 `model_agreement` compares the model's SFDR at 4.921875 MHz (105.88 dB in Icarus and Verilator)
 with the transistors' in the model bench's own run at reltol 1e-6 (106.48 dB, a third harmonic that
 falls by 16.3 dB at half scale). Rows not
